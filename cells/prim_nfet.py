@@ -1,0 +1,6 @@
+from dogstim.device import UnitDevice
+from dogstim.guarded import guarded_device
+
+
+def build():
+    return guarded_device(UnitDevice("n", width=5.0, length=1.0, fingers=4, dummies=1), "prim_nfet")

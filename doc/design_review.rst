@@ -1,0 +1,220 @@
+Review table of the channel plan
+================================
+
+We keep this table so that every case raised against the channel plan is tracked to a test or a run that closes it. It has one row for each of the eight serious findings and the twelve minor findings of the design review of the channel plan, one row for each of the four cases of the second review in issue 6, and one row for each fault that our own runs found in the plan. Each row names the test, bench row, fault or run that covers it, and says whether that has run yet.
+
+The figures in the failing cases of rows F1 to M12 come from the design review's own ngspice hand checks on the kit's models, at schematic level and without parasitics. The figures of rows S1 to S4 are the second review's hand arithmetic from reading the plan, and nothing behind them was simulated. Only row R1 rests on runs of ours, which its text names.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - F1
+     - At the 0.70 V unit drain of the first plan, a 1/4 unit had a Vdsat of 0.70 V at ff_hot, and full scale fell to 234.1 uA at ff_hot against the 235.6 uA limit. The cascode source moved 0.22 V with code, so the systematic INL took 37% to 55% of its budget.
+     - serious
+     - VCN holds the units' drain at least 0.35 V above their Vdsat at every corner and code, and the reference unit sits under a replica cascode so that it sees the units' Vds.
+     - The full_scale and inl rows of code_sweep in both directions at tt, ss_cold and ff_hot, and the sizing study run at the array's real drain voltage.
+     - not run yet, the channel is not built and the sizing study (issue 3) has not run
+   * - F2
+     - Sinking at 0 Ohm put 4.2 V across a single sink cascode, whose bulk current of 4.2 uA at tt to 6.3 uA at ff_hot reached the ELEC pin. The load change came to 2.69% at ff_hot against the 2% row, and a longer cascode did not help.
+     - serious
+     - An upper NMOS cascode with its gate at VCN2, near 3 V, takes the excess voltage and sits in triode at 10 kOhm.
+     - The load_sink row at ff_hot, with the bench printing the bulk current of the output devices.
+     - not run yet, the channel is not built
+   * - F3
+     - With the sink cascode shorted, the steering switches took over as cascodes and the load change stayed at 0.4% to 1.2%, so load_sink could never catch the fault.
+     - serious
+     - The fault shorts the PMOS output cascode instead, where the change was 4.6% to 8.6% across corners, and load_source catches it.
+     - The cascode_short fault entry of signoff/stim_channel.toml.
+     - not run yet, the output stage is not built
+   * - F4
+     - The plan left the PMOS mirror size open, and the charge row carries the mirror's error. A 50/0.5 pair gave a sigma of 1.98% (6.4% at mean plus 3 sigma), and 100/1 gave 0.78% (2.84%), which is inside the error of a 40-sample sigma.
+     - serious
+     - Each side of the PMOS mirror has at least 200 um2 of gate with L of 2 um or more, drawn as separate instances.
+     - The prim_mirror_p test cell of signoff/primitives.toml, drawn at that size, with its rows mirror_p_ratio and mirror_p_rout at tt, ss_cold and ff_hot after RC extraction. The pair sigma is part of the sizing study of issue 3, and the charge follows in charge_balance_mc.
+     - prim_mirror_p (480 um2 of gate a side at L of 6 um, see R1) met both rows at all three corners after RC extraction in .ci/run of issue 2. The pair sigma and charge_balance_mc are not run yet, because the sizing study and the channel are not built.
+   * - F5
+     - Planting every fault on a copy of the whole channel needs 18 to 20 minutes against the 10 allotted, which brings CI to 65 to 67 minutes against its 60.
+     - serious
+     - ring_metal_cut is planted on the ring test cell of the primitives, the placement faults are command faults without a sign-off pass, and the step times are measured on 2 cores once the channel is signed off, keeping 10 minutes of margin by count.
+     - The CI log of the first channel sign-off.
+     - not run yet, the channel is not built
+   * - F6
+     - Without VDDL each cross-coupled level shifter resolved by mismatch, after 40 us at ff_hot and 5.6 ms at ss_cold. With VDDL lost during a pulse the shifters held their switches on and up to 248 uA reached the electrode, while the old power-up row had no load and no mismatch.
+     - serious
+     - Each shifter gets weak always-on devices of about 100 nA that pull it to the state in which its switch is open. The powerup bench loads 10 kOhm, starts every shifter in the stimulating state and adds the VDDL loss case.
+     - The powerup row at tt, ss_cold and ff_hot.
+     - not run yet, the channel is not built
+   * - F7
+     - The dlxtp_1 latch has no reset and wakes in a state set by mismatch, so about one channel in four would stimulate once VDDH is up.
+     - serious
+     - dlrtp_1 latches cleared by the new RESET_B port, and a power-up case with VDDL first, RESET_B low and the latch forced to STIM_EN high at code 31.
+     - The powerup row.
+     - not run yet, the channel is not built
+   * - F8
+     - The locked pending list had no row for the primitives, so a primitive row that failed could not be listed and CI would stay red.
+     - serious
+     - primitives:* is on the locked list, so each open item of the primitives can be named.
+     - The lock check (signoff's lock item) of the first CI run of signoff/primitives.toml.
+     - ran and passed in .ci/run of issue 2
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - M1
+     - The kit's models give an m=N instance a single mismatch draw for all its copies, so the copies of a bit err together and the simulated DNL spread comes out too large.
+     - minor
+     - The generators draw and netlist every unit and every mirror device as its own instance, one for each finger.
+     - tests/test_mirror_geometry.py compares the emitted netlist's device count, W and L with the gates measured in the built GDS of both test mirrors. The sizing study of issue 3 measures m=2 against two instances.
+     - tests/test_mirror_geometry.py ran and passed in .ci/run of issue 2. The m=2 measurement is not run yet, because the sizing study is not built.
+   * - M2
+     - A first scratch survey of unit pairs showed a few sizes with ten times the spread of their neighbours, and a second run of the same sizes did not repeat it.
+     - minor
+     - The sizing study counts a run that fails or prints no value as an error of the study, never as a sample.
+     - A sizing test fed a garbled run.
+     - not run yet, the sizing study (issue 3) is not built
+   * - M3
+     - The standby estimate was about 40 times low. The kit's Liberty gives about 12 nA for each latch at ff and 100 C, so we expect 0.1 to 0.3 uA.
+     - minor
+     - The estimate is corrected, and the standby bench measures at the channel's pins and writes the latches through LE in a transient.
+     - The standby row.
+     - not run yet, the channel is not built
+   * - M4
+     - A 9 Ohm strap shared by the NMOS REF return and the unit array moves the source-phase current by 0.5%.
+     - minor
+     - The NMOS return has its own strap to the VSS pin.
+     - The charge_balance row after RC extraction.
+     - not run yet, the channel is not built
+   * - M5
+     - A short-channel bench mirror for IBIAS added up to 8% to the reference and would hide a gain error of the channel.
+     - minor
+     - The bench mirror is a cascoded pfet_g5v0d10v5 mirror, and every bench prints the IBIAS pin current.
+     - The IBIAS current printed by each channel bench.
+     - not run yet, the channel benches are not written
+   * - M6
+     - The headroom table left out the 0.26 V that the biphasic bench's 100 nF gains by the end of a phase.
+     - minor
+     - The table includes it, and the sink path keeps 0.42 V at 4.75 V.
+     - The charge_balance row of biphasic at ss_cold.
+     - not run yet, the channel is not built
+   * - M7
+     - A centroid tolerance of one grid step would pass bit 4 placed in two edge rows of an even core.
+     - minor
+     - The core is odd by odd with bit 0 on the centre slot, and the tolerance is one database unit.
+     - The bit4_linear fault and a placement test with a bit one step off.
+     - not run yet, the placement check is not written
+   * - M8
+     - Removing one via of a via array leaves LVS clean, so such a fault tests nothing.
+     - minor
+     - sink_via_open removes the only via, or the whole via array, at one point of the sink path.
+     - The sink_via_open fault.
+     - not run yet, the sink path is not laid out
+   * - M9
+     - A change of CH_PUSH with STIM_EN high could overlap the two REF return switches and draw 5.9 mA.
+     - minor
+     - The decode is break-before-make, and the settling bench prints the peak VDDH current of a reversal. Row S3 extends this case.
+     - The reversal stretch row.
+     - not run yet, the channel is not built
+   * - M10
+     - A settling figure of 0 us would pass when the code step never latches.
+     - minor
+     - The figure is taken against the full-scale window, and the measurement fails when the current never reaches it.
+     - A settling test with a step that does not latch.
+     - not run yet, the settling bench is not written
+   * - M11
+     - The D, GATE and Q pins of the hd latch are on li1 only, which a router on met1 and met2 cannot reach directly.
+     - minor
+     - The router reaches them through mcon placed on the hd cells' own grid of 0.46 um by 0.34 um.
+     - LVS of the channel.
+     - not run yet, the router and the channel are not built
+   * - M12
+     - A reference unit placed in the dummy ring would sit where edge effects are worst.
+     - minor
+     - The reference unit takes a slot of the core.
+     - The placement check's map of the core.
+     - not run yet, the placement check is not written
+
+Second review
+-------------
+
+None of the parts behind these cases is built yet, so each row carries the rule that its part must keep once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - S1
+     - The powerup bench loads only ELEC to REF, so it sees current only through a closed switch at each end. A PMOS return whose shifter defaults to closed ties REF to VDDH after a VDDH ramp without VDDL, and the row reads about 0 uA. With both returns closed VDDH is shorted through 400 Ohm, and the row still reads 0 uA.
+     - second review
+     - In each of the three power-up cases the bench also loads ELEC and REF separately with 10 kOhm to VSS and then to VDDH, and checks each pin's current and the VDDH current beside the locked powerup row.
+     - The rows powerup_pins and powerup_supply of signoff/stim_channel.toml, at tt, ss_cold and ff_hot.
+     - not built yet, listed in signoff/pending
+   * - S2
+     - No bench sets BALEN high and no row bounds the balance switch's resistance, so a switch that never closes, or an interlock that misses one output path, passes every row. A pulse inside the 3% charge row may leave 0.74 nC, which is 7.4 mV on 100 nF and 0.74 V after 100 pulses of one sign.
+     - second review
+     - The balance switch may have at most 1 kOhm anywhere from VSS to VDDH, a tenth of the 10 kOhm load. A balance bench at all corners, with the 100 nF precharged, BALEN and STIM_EN high and code 31 in both directions, checks the discharge and that every output and return switch is open.
+     - The rows balance_resistance, balance_residual and balance_paths_open of signoff/stim_channel.toml.
+     - not built yet, listed in signoff/pending
+   * - S3
+     - The settling bench reverses in one direction only. With 5 ns of dead time, 10 ns for each switch and 20 ns for the NMOS return to open, a reversal from source to sink overlaps the returns and draws about 12 mA, which a reversal from sink to source never shows. Source mode also draws 2 x 248 = 496 uA, about 520 uA with the bias branches, so a correct channel exceeds the 500 uA reversal stretch row.
+     - second review
+     - The bench reverses both ways at every corner, and an own check fails if the two return switches ever conduct together. We expect the reversal stretch row to stay unmet by this arithmetic, because the mirror input branch carries the full DAC current, and we record it as out of reach unless the mirror input current is reduced.
+     - The row return_overlap of signoff/stim_channel.toml, from the settling bench reversing both ways, and the reversal stretch row.
+     - not built yet, listed in signoff/pending
+   * - S4
+     - The placement check asks only for one closed ring of the device's own type, so an electrode device with only its inner ring passes. The upper sink cascode without its outer ring keeps DRC and LVS clean, and no simulation models the substrate current that the tissue can inject.
+     - second review
+     - The devices whose drains reach ELEC or REF get a second closed ring, as the channel plan states in Power and substrate. The plan does not give that ring's type and net, which are fixed when the output stage is drawn. The check requires both closed rings, and ring_removed is planted on an outer ring as well.
+     - The placement check and the ring_removed fault on an outer ring.
+
+Found in our own runs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - The kit's pfet_g5v0d10v5 model gives wide fingers with L near 2 um a large bulk current. A single device of W = 10 um at ff and 85 C, with 2 V source to drain and 1.1 V source to gate, drew 0.27 uA of bulk current on 5.3 uA of drain current at L = 2 um, against 2 nA at L = 2.5 um and 2 pA at L = 1 um (a one-device ngspice operating point run in issue 2, not kept in the repository). A PMOS test mirror at L = 2 um reached a ratio error of 1.2% and an output resistance near 0.1 MOhm at ff_hot in the schematic sizing runs of issue 2, which were scratch runs and are not kept either.
+     - serious
+     - The PMOS test mirror uses L = 6 um for the mirror devices and L = 3 um for the cascodes. The channel plan asks for L of 2 um or more, so the channel's PMOS mirror and the sizing study must keep wide pfet fingers away from L of about 1.5 to 2.5 um.
+     - The mirror_p_ratio and mirror_p_rout rows of signoff/primitives.toml, and the mirror-pair Monte Carlo of the sizing study.
+     - The rows met at all three corners in .ci/run of issue 2. The sizing study is not run yet.
+
+     - not built yet, listed in signoff/pending
+
+How a row closes
+----------------
+
+A row closes when its covering test has run in CI and passed. Its status then names that run. A test that runs and fails leaves the row open, and its part stays on the pending list until it passes.

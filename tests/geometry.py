@@ -1,0 +1,136 @@
+import re
+from collections import Counter
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+MET1 = (68, 20)
+
+DEVICE_LINE = re.compile(r"^X\S+\s.*\bsky130_fd_pr__\S+\s")
+PARAMETER = re.compile(r"\b(\w+)=(\S+)")
+
+
+# READING
+
+def read_flat(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path} holds {len(tops)} top cells, expected one")
+    tops[0].flatten(True)
+    return layout
+
+
+def region(layout, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def erase(layout, layer, box):
+    index = layout.find_layer(*layer)
+    shapes = layout.top_cell().shapes(index)
+    remaining = db.Region(shapes) - db.Region(box)
+    shapes.clear()
+    shapes.insert(remaining)
+
+
+# GATES
+
+def gate_sizes(layout):
+    """W and L in nm of every gate drawn as poly over diffusion."""
+    poly = region(layout, POLY)
+    diff = region(layout, DIFF)
+    terminals = (diff - poly).edges()
+    sizes = []
+    for gate in (poly & diff).each():
+        if not gate.is_box():
+            raise ValueError(f"gate {gate} is not a rectangle")
+        box = gate.bbox()
+        facing = (db.Edges(gate) & terminals).merged()
+        edges = list(facing.each())
+        if not edges:
+            raise ValueError(f"gate {box} faces no source or drain")
+        if all(edge.dx() == 0 for edge in edges):
+            sides = {edge.p1.x for edge in edges}
+            length = box.width()
+        elif all(edge.dy() == 0 for edge in edges):
+            sides = {edge.p1.y for edge in edges}
+            length = box.height()
+        else:
+            raise ValueError(f"gate {box} faces diffusion on adjacent sides")
+        sizes.append((facing.length() // len(sides), length))
+    return sizes
+
+
+def netlist_lines(text):
+    return [line for line in text.splitlines() if DEVICE_LINE.match(line)]
+
+
+def netlist_sizes(text):
+    sizes = []
+    for line in netlist_lines(text):
+        values = dict(PARAMETER.findall(line))
+        sizes.append((nanometres(values["w"]), nanometres(values["l"])))
+    return sizes
+
+
+def nanometres(value_um):
+    return round(float(value_um) * 1000)
+
+
+def device_mismatch(drawn_sizes, listed_sizes):
+    """Differences between drawn gates and netlist devices, empty when they agree."""
+    drawn = Counter(drawn_sizes)
+    listed = Counter(listed_sizes)
+    problems = []
+    for (width, length), count in sorted((drawn - listed).items()):
+        problems.append(f"{count} gate(s) of W={width} nm L={length} nm drawn but not in the netlist")
+    for (width, length), count in sorted((listed - drawn).items()):
+        problems.append(f"{count} device(s) of W={width} nm L={length} nm in the netlist but not drawn")
+    if drawn.total() != listed.total():
+        problems.append(f"{drawn.total()} gates drawn, {listed.total()} devices in the netlist")
+    return problems
+
+
+# RINGS
+
+def holes(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(number))))
+            for number in range(polygon.holes())]
+
+
+def encloses(hole, shapes):
+    return (shapes - hole).is_empty()
+
+
+def ring_problems(layout):
+    """Reasons why the tap ring or its met1 ring is open, empty when both are closed."""
+    diff = region(layout, DIFF)
+    tap = region(layout, TAP)
+    problems = []
+    if diff.is_empty():
+        problems.append("no diffusion inside the ring")
+
+    # TAP
+    rings = list(tap.each())
+    if len(rings) != 1:
+        problems.append(f"tap merges to {len(rings)} polygons")
+    else:
+        openings = holes(rings[0])
+        if len(openings) != 1:
+            problems.append(f"tap ring has {len(openings)} holes")
+        elif not encloses(openings[0], diff):
+            problems.append("tap ring hole leaves diffusion outside")
+
+    # MET1
+    metal = list(region(layout, MET1).overlapping(tap).each())
+    if len(metal) != 1:
+        problems.append(f"{len(metal)} met1 polygons over the tap")
+    elif not any(encloses(opening, diff) for opening in holes(metal[0])):
+        problems.append("met1 over the tap has no hole around the diffusion")
+    return problems

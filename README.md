@@ -1,0 +1,44 @@
+# DOGSTIM
+
+DOGSTIM is a Python library of klayout.db generators for the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5, and one block built from them: a biphasic current-stimulator channel with a 5-bit DAC of 8 uA steps (248 uA full scale) on a 5 V supply. Every claim about the block rests on simulation and sign-off, because there is no silicon.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+```
+make        # builds every GDS and netlist into build/
+make test   # runs the unit tests and both signoff runs, and prints the pending list
+```
+
+`make test` needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under `PDK_ROOT`. The package itself needs klayout from PyPI (`pip install -e ".[test]"` adds pytest). `.ci/run` does both and calls `make test`.
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is printed at the end of `make test`.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| dogstim/ | the generators, the kit's layers and rule values (technology.py), and the build command |
+| cells/ | one file for each cell that is signed off, naming its generator and parameters |
+| benches/ | ngspice decks that signoff runs on the extracted netlists |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | pytest unit tests |
+| doc/ | engineering notes, among them the review table (doc/design_review.rst) |
+
+## Generators
+
+| Generator | File | Parameters |
+|---|---|---|
+| unit device | dogstim/device.py | kind (n, p), finger width, L, fingers, dummy fingers, contact rows, gate side |
+| guard ring | dogstim/guard_ring.py | kind (P+ on substrate, N+ in N-well), width, contact pitch, inner box |
+| cascoded mirror | dogstim/mirror.py | kind, mirror and cascode unit devices, ratio |
+
+Each generator returns the drawn cell with its pins and the SPICE subcircuit made from the same parameter record. The subcircuit holds one instance for every finger, never m=N, because the kit's mismatch model gives an m=N instance one draw for all its copies. A parameter that breaks a design rule raises an error that names the parameter and the rule, and `make` then stops without writing that cell's GDS.
+
+## Sign-off configurations
+
+| Configuration | Cells |
+|---|---|
+| signoff/primitives.toml | prim_nfet, prim_pfet (a unit device in its ring), prim_mirror_n, prim_mirror_p (1:1 cascoded mirrors at 248 uA), prim_ring_p, prim_ring_n (the smallest device in each ring type) |
+| signoff/stim_channel.toml | stim_channel, with no layout yet |
