@@ -191,6 +191,7 @@ None of the parts behind these cases is built yet, so each row carries the rule 
      - second review
      - The devices whose drains reach ELEC or REF get a second closed ring, as the channel plan states in Power and substrate. The plan does not give that ring's type and net, which are fixed when the output stage is drawn. The check requires both closed rings, and ring_removed is planted on an outer ring as well.
      - The placement check and the ring_removed fault on an outer ring.
+     - not built yet, listed in signoff/pending
 
 Found in our own runs
 ---------------------
@@ -211,8 +212,6 @@ Found in our own runs
      - The PMOS test mirror uses L = 6 um for the mirror devices and L = 3 um for the cascodes. The channel plan asks for L of 2 um or more, so the channel's PMOS mirror and the sizing study must keep wide pfet fingers away from L of about 1.5 to 2.5 um.
      - The mirror_p_ratio and mirror_p_rout rows of signoff/primitives.toml, and the mirror-pair Monte Carlo of the sizing study.
      - The rows met at all three corners in .ci/run of issue 2. The sizing study is not run yet.
-
-     - not built yet, listed in signoff/pending
 
 How a row closes
 ----------------

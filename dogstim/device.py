@@ -190,13 +190,13 @@ def unit_device(params, name=None, layout=None):
     ]
     generated.diff = db.Box(0, 0, diff_right, width)
     for index in range(gates):
-        real = gate_real[index]
-        net = "S"
-        generated.instances.append(Instance(
-            f"M{index}" if real else f"D{index}", params.model,
-            strips[index + 1] if real else net, "G" if real else net,
-            strips[index] if real else net, "B",
-            params.width, params.length, dummy=not real))
+        if gate_real[index]:
+            source, drain = sorted((strips[index], strips[index + 1]), reverse=True)
+            generated.instances.append(Instance(f"M{index}", params.model, drain, "G", source, "B",
+                                                params.width, params.length))
+        else:
+            generated.instances.append(Instance(f"D{index}", params.model, "S", "S", "S", "B",
+                                                params.width, params.length, dummy=True))
     return generated
 
 

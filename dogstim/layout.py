@@ -35,6 +35,7 @@ class Generated:
     ports: list
     pins: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    diff: db.Box = None
 
     def pin(self, net):
         found = [pin for pin in self.pins if pin.net == net]

@@ -40,5 +40,5 @@ Each generator returns the drawn cell with its pins and the SPICE subcircuit mad
 
 | Configuration | Cells |
 |---|---|
-| signoff/primitives.toml | prim_nfet, prim_pfet (a unit device in its ring), prim_mirror_n, prim_mirror_p (1:1 cascoded mirrors at 248 uA), prim_ring_p, prim_ring_n (the smallest device in each ring type) |
+| signoff/primitives.toml | prim_nfet, prim_pfet (a unit device in its ring), prim_mirror_n, prim_mirror_p (1:1 cascoded mirrors at 248 uA), prim_mirror_edge (a 1:3 mirror of narrow fingers), prim_ring_p, prim_ring_n (the smallest device in each ring type) |
 | signoff/stim_channel.toml | stim_channel, with no layout yet |
