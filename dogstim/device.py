@@ -191,8 +191,7 @@ def unit_device(params, name=None, layout=None):
     generated.diff = db.Box(0, 0, diff_right, width)
     for index in range(gates):
         if gate_real[index]:
-            source, drain = sorted((strips[index], strips[index + 1]), reverse=True)
-            generated.instances.append(Instance(f"M{index}", params.model, drain, "G", source, "B",
+            generated.instances.append(Instance(f"M{index}", params.model, "D", "G", "S", "B",
                                                 params.width, params.length))
         else:
             generated.instances.append(Instance(f"D{index}", params.model, "S", "S", "S", "B",
