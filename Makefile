@@ -3,7 +3,7 @@ CELLS := $(wildcard cells/*.py)
 GDS := $(patsubst cells/%.py,build/gds/%.gds,$(CELLS))
 SOURCES := $(wildcard dogstim/*.py)
 
-.PHONY: all test unit signoff pending clean
+.PHONY: all test unit sizing check-sizing check-placement signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS)
@@ -11,9 +11,21 @@ all: $(GDS)
 build/gds/%.gds build/spice/%.spice: cells/%.py $(SOURCES)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.build $< --out build
 
+# STUDIES AND OWN CHECKS
+
+sizing:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.sizing --out build/sizing
+
+check-sizing:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.sizing --out build/sizing --check
+
+check-placement: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.placement signoff/primitives.toml \
+		--centroid prim_cc_array=D0,D1,D2,D3,D4 --core prim_cc_array=DREF
+
 # TESTS
 
-test: all unit signoff pending
+test: all unit check-sizing check-placement signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

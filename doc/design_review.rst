@@ -1,9 +1,9 @@
 Review table of the channel plan
 ================================
 
-We keep this table so that every case raised against the channel plan is tracked to a test or a run that closes it. It has one row for each of the eight serious findings and the twelve minor findings of the design review of the channel plan, one row for each of the four cases of the second review in issue 6, and one row for each fault that our own runs found in the plan. Each row names the test, bench row, fault or run that covers it, and says whether that has run yet.
+We keep this table so that every case raised against the channel plan is tracked to a test or a run that closes it. It has one row for each of the eight serious findings and the twelve minor findings of the design review of the channel plan, one row for each of the four cases of the second review in issue 6, and one row for each fault that our own runs found in the plan or in our checks. Each row names the test, bench row, fault or run that covers it, and says whether that has run yet.
 
-The figures in the failing cases of rows F1 to M12 come from the design review's own ngspice hand checks on the kit's models, at schematic level and without parasitics. The figures of rows S1 to S4 are the second review's hand arithmetic from reading the plan, and nothing behind them was simulated. Only row R1 rests on runs of ours, which its text names.
+The figures in the failing cases of rows F1 to M12 come from the design review's own ngspice hand checks on the kit's models, at schematic level and without parasitics. The figures of rows S1 to S4 are the second review's hand arithmetic from reading the plan, and nothing behind them was simulated. Rows R1 to R4 rest on runs of ours, which their text names.
 
 Serious findings
 ----------------
@@ -23,8 +23,7 @@ Serious findings
      - serious
      - VCN holds the units' drain at least 0.35 V above their Vdsat at every corner and code, and the reference unit sits under a replica cascode so that it sees the units' Vds.
      - The full_scale and inl rows of code_sweep in both directions at tt, ss_cold and ff_hot, and the sizing study run at the array's real drain voltage.
-     - not run yet, the channel is not built and the sizing study (issue 3) has not run
-   * - F2
+     - The sizing study ran at the units' 0.90 V drain in .ci/run of issue 3 (doc/unit_sizing.rst). The chosen unit, one finger of 1 um by 2 um, keeps 0.471 V, 0.542 V and 0.414 V above Vdsat at tt, ss_cold and ff_hot. The code_sweep rows are not run yet, because the channel is not built.   * - F2
      - Sinking at 0 Ohm put 4.2 V across a single sink cascode, whose bulk current of 4.2 uA at tt to 6.3 uA at ff_hot reached the ELEC pin. The load change came to 2.69% at ff_hot against the 2% row, and a longer cascode did not help.
      - serious
      - An upper NMOS cascode with its gate at VCN2, near 3 V, takes the excess voltage and sits in triode at 10 kOhm.
@@ -41,8 +40,7 @@ Serious findings
      - serious
      - Each side of the PMOS mirror has at least 200 um2 of gate with L of 2 um or more, drawn as separate instances.
      - The prim_mirror_p test cell of signoff/primitives.toml, drawn at that size, with its rows mirror_p_ratio and mirror_p_rout at tt, ss_cold and ff_hot after RC extraction. The pair sigma is part of the sizing study of issue 3, and the charge follows in charge_balance_mc.
-     - prim_mirror_p (480 um2 of gate a side at L of 6 um, see R1) met both rows at all three corners after RC extraction in .ci/run of issue 2. The pair sigma and charge_balance_mc are not run yet, because the sizing study and the channel are not built.
-   * - F5
+     - prim_mirror_p, now 16 fingers of 10 um at L = 3 um a side (480 um2) as the sizing study chose (row R3), met both rows at all three corners after RC extraction in the signoff run of issue 3. The study's mirror-pair Monte Carlo gave a sigma of 0.332% over 200 pairs at 248 uA, against its limit of 0.449%. charge_balance_mc is not run yet, because the channel is not built.   * - F5
      - Planting every fault on a copy of the whole channel needs 18 to 20 minutes against the 10 allotted, which brings CI to 65 to 67 minutes against its 60.
      - serious
      - ring_metal_cut is planted on the ring test cell of the primitives, the placement faults are command faults without a sign-off pass, and the step times are measured on 2 cores once the channel is signed off, keeping 10 minutes of margin by count.
@@ -85,14 +83,12 @@ Minor findings
      - minor
      - The generators draw and netlist every unit and every mirror device as its own instance, one for each finger.
      - tests/test_mirror_geometry.py compares the emitted netlist's device count, W and L with the gates measured in the built GDS of both test mirrors. The sizing study of issue 3 measures m=2 against two instances.
-     - tests/test_mirror_geometry.py ran and passed in .ci/run of issue 2. The m=2 measurement is not run yet, because the sizing study is not built.
-   * - M2
+     - tests/test_mirror_geometry.py ran and passed in .ci/run of issue 2. The sizing study of issue 3 measured the m=2 instance at a sigma_u of 2.66% against 1.94% for two instances, 1.37 times, where sqrt(2) is expected (doc/unit_sizing.rst).   * - M2
      - A first scratch survey of unit pairs showed a few sizes with ten times the spread of their neighbours, and a second run of the same sizes did not repeat it.
      - minor
      - The sizing study counts a run that fails or prints no value as an error of the study, never as a sample.
      - A sizing test fed a garbled run.
-     - not run yet, the sizing study (issue 3) is not built
-   * - M3
+     - tests/test_sizing.py feeds the study's parser a truncated output, a NaN, a missing value and an ngspice error line, and each fails the study. It ran and passed in .ci/run of issue 3.   * - M3
      - The standby estimate was about 40 times low. The kit's Liberty gives about 12 nA for each latch at ff and 100 C, so we expect 0.1 to 0.3 uA.
      - minor
      - The estimate is corrected, and the standby bench measures at the channel's pins and writes the latches through LE in a transient.
@@ -121,8 +117,7 @@ Minor findings
      - minor
      - The core is odd by odd with bit 0 on the centre slot, and the tolerance is one database unit.
      - The bit4_linear fault and a placement test with a bit one step off.
-     - not run yet, the placement check is not written
-   * - M8
+     - Both ran in .ci/run of issue 3. tests/test_placement.py passes a bit one database unit off and fails one just past it, and the bit4_linear fault of signoff/primitives.toml is caught by the placement check.   * - M8
      - Removing one via of a via array leaves LVS clean, so such a fault tests nothing.
      - minor
      - sink_via_open removes the only via, or the whole via array, at one point of the sink path.
@@ -151,7 +146,7 @@ Minor findings
      - minor
      - The reference unit takes a slot of the core.
      - The placement check's map of the core.
-     - not run yet, the placement check is not written
+     - The placement check's --core rule fails if a unit on DREF sits in the outer ring of slots. It passes prim_cc_array, and its tests fail a drawn array with the reference in the ring. Both ran in .ci/run of issue 3.
 
 Second review
 -------------
@@ -191,7 +186,7 @@ None of the parts behind these cases is built yet, so each row carries the rule 
      - second review
      - The devices whose drains reach ELEC or REF get a second closed ring, as the channel plan states in Power and substrate. The plan does not give that ring's type and net, which are fixed when the output stage is drawn. The check requires both closed rings, and ring_removed is planted on an outer ring as well.
      - The placement check and the ring_removed fault on an outer ring.
-     - not built yet, listed in signoff/pending
+     - Built in issue 3. The placement check requires a second closed ring round every device whose diffusion reaches ELEC or REF. prim_elec_nfet (second ring N+ in an N-well ring) and prim_elec_pfet (second ring P+) pass it, and the ring_removed_outer fault, which leaves out the second ring of prim_elec_nfet, is caught. The ring types of these cells are our choice until the output stage is drawn. All of it ran in .ci/run of issue 3.
 
 Found in our own runs
 ---------------------
@@ -209,9 +204,27 @@ Found in our own runs
    * - R1
      - The kit's pfet_g5v0d10v5 model gives wide fingers with L near 2 um a large bulk current. A single device of W = 10 um at ff and 85 C, with 2 V source to drain and 1.1 V source to gate, drew 0.27 uA of bulk current on 5.3 uA of drain current at L = 2 um, against 2 nA at L = 2.5 um and 2 pA at L = 1 um (a one-device ngspice operating point run in issue 2, not kept in the repository). A PMOS test mirror at L = 2 um reached a ratio error of 1.2% and an output resistance near 0.1 MOhm at ff_hot in the schematic sizing runs of issue 2, which were scratch runs and are not kept either.
      - serious
-     - The PMOS test mirror uses L = 6 um for the mirror devices and L = 3 um for the cascodes. The channel plan asks for L of 2 um or more, so the channel's PMOS mirror and the sizing study must keep wide pfet fingers away from L of about 1.5 to 2.5 um.
+     - The PMOS test mirror uses L = 3 um for the mirror devices and the cascodes, as the sizing study chose (row R3). The channel plan asks for L of 2 um or more, so the channel's PMOS mirror and the sizing study keep wide pfet fingers away from L of about 1.5 to 2.5 um.
      - The mirror_p_ratio and mirror_p_rout rows of signoff/primitives.toml, and the mirror-pair Monte Carlo of the sizing study.
-     - The rows met at all three corners in .ci/run of issue 2. The sizing study is not run yet.
+     - The rows met at all three corners at L = 6 um in .ci/run of issue 2, and at L = 3 um in the signoff run of issue 3. The sizing study keeps every pfet L out of 1.5 to 2.5 um.
+   * - R2
+     - A closed P+ ring round the whole unit-source array, as the channel plan draws it, leaves the inner units more than 15 um from a tap. A first trial prim_cc_array of 47 um by 59 um, drawn with a scratch unit of two fingers of 2 um by 2 um and no inner taps, failed Magic's rule LU.2 at 45 places in a scratch run of signoff's drc check in issue 3.
+     - serious
+     - A P+ tap strip runs under the source rail of every row but the bottom one, which the ring reaches.
+     - The drc check of prim_cc_array in signoff/primitives.toml.
+     - ran and passed in .ci/run of issue 3
+   * - R3
+     - prim_mirror_p of issue 2 drew the PMOS mirror devices as 8 fingers of 10 um at L = 6 um. At 248 uA their Vdsat is 0.911 V at tt, 0.773 V at ss_cold and 1.013 V at ff_hot (doc/unit_sizing.rst), against the 0.60 V that the headroom table of the channel plan allots to the mirror, Vdsat and margin together.
+     - serious
+     - The sizing study chooses the mirror under a Vdsat of at most 0.50 V at every corner as well as its sigma limit. It chose 16 fingers of 10 um at L = 3 um, with a Vdsat of 0.430 V, 0.366 V and 0.478 V. The bench's cascode bias diode moved from W = 1 um to 1.5 um, because the old bias left the input cascode of the new mirror in triode and gave a ratio error of 0.35% at ff_hot.
+     - doc/unit_sizing.rst, and the mirror_p_ratio and mirror_p_rout rows of signoff/primitives.toml.
+     - The study and both rows ran in .ci/run of issue 3. The channel's source path has not been simulated yet.
+   * - R4
+     - A random draw of six layout faults on the primitive cells of commit 85f87f5 (issue 10) found one that passed every check of signoff/primitives.toml. The guard ring of prim_mirror_edge was cut open on its left side through tap, li1 and met1, 1 um long, with DRC, LVS, extraction and both mirror benches still passing.
+     - serious
+     - The placement check reads every cell of signoff/primitives.toml and fails on any thick-oxide device without a closed tap ring and a closed met1 ring of its type round it.
+     - The ring_gap fault of signoff/primitives.toml, whose patch leaves a 1 um gap in one side of every ring.
+     - caught by the placement check in .ci/run of issue 3
 
 How a row closes
 ----------------

@@ -25,7 +25,7 @@ Every device is drawn as vertical poly fingers on one diffusion, with a dummy fi
      - 1:1 low-voltage cascoded NMOS mirror, mirror devices 8 fingers of 5 um at L = 2 um, cascodes 8 fingers of 10 um at L = 1.5 um
    * - prim_mirror_p
      - IN OUT CASC VDDH
-     - 1:1 low-voltage cascoded PMOS mirror, mirror devices 8 fingers of 10 um at L = 6 um (480 um2 a side), cascodes 16 fingers of 10 um at L = 3 um
+     - 1:1 low-voltage cascoded PMOS mirror, mirror devices 16 fingers of 10 um at L = 3 um (480 um2 a side) as the sizing study chose them, cascodes 16 fingers of 10 um at L = 3 um
    * - prim_mirror_edge
      - IN OUT CASC VSS
      - 1:3 NMOS mirror with 2 um fingers and a cascode without dummies, whose source bar does not overlap the mirror device's drain bar, kept for DRC and LVS of the generator's edge cases
@@ -35,20 +35,83 @@ Every device is drawn as vertical poly fingers on one diffusion, with a dummy fi
    * - prim_ring_n
      - D G S B
      - the smallest pfet_g5v0d10v5 in an N+ ring (B)
+   * - prim_cc_array
+     - VBN D0 D1 D2 D3 D4 DREF VSS
+     - the 31 unit sources of the DAC (bits D0 to D4) and the reference unit (DREF) in a common-centroid core of 5 by 7 slots, with a ring of dummy units and one P+ guard ring (VSS)
+   * - prim_elec_nfet
+     - ELEC G S B VDDH
+     - nfet_g5v0d10v5 as in prim_nfet with its drain on ELEC, in a P+ ring (B) and a second N+ ring in an N-well ring (VDDH)
+   * - prim_elec_pfet
+     - ELEC G S B VSS
+     - pfet_g5v0d10v5, 4 fingers of 5 um at L = 3 um, with its drain on ELEC, in an N+ ring (B) and a second P+ ring (VSS)
 
 The mirror's input column holds the input device under its cascode, and the output column the same. A met1 link at the shared height of the two bars joins each mirror device's drain to its cascode's source. The gates of both mirror devices join IN across the gap between the columns, and the input cascode's drain reaches that join through met2.
 
-The PMOS mirror devices use L = 6 um, not the 2 um that the plan allows as a minimum. The kit's pfet_g5v0d10v5 model gives wide fingers near L = 2 um a bulk current of several percent of the drain current, which broke the ratio row at ff_hot in the sizing runs (doc/design_review.rst, row R1).
+The PMOS mirror devices are the size that the sizing study chose, 16 fingers of 10 um at L = 3 um. The study keeps wide pfet_g5v0d10v5 fingers out of L of 1.5 to 2.5 um, where the kit's model gives a bulk current of several percent of the drain current (doc/design_review.rst, row R1). Issue 2 drew the mirror at L = 6 um, whose Vdsat of 1.01 V at ff_hot does not fit the 0.60 V that the headroom table of the channel plan allots to the mirror (row R3).
+
+The electrode cells carry the second ring that the channel plan (Power and substrate) gives every device whose drain reaches ELEC or REF. The second ring is of the other type. An N+ second ring sits in an N-well ring of its own, so the NMOS inside stays on the substrate.
+
+Unit-source array
+-----------------
+
+The array draws the unit that the sizing study chose (doc/unit_sizing.rst), one finger of W = 1 um at L = 2 um, as a separate device in each slot. The core is 5 slots wide and 7 high. Bit 0 takes the centre slot, and bits 1 to 4 sit in point-symmetric pairs, so every bit's centroid falls on the centre. The reference unit sits next to the centre with a dummy opposite, and two more spare slots are dummies.
+
+.. code-block:: text
+
+   4 3 4 3 4
+   2 4 3 4 2
+   4 3 1 x 4
+   4 R 0 x 4
+   4 x 1 3 4
+   2 4 3 4 2
+   4 3 4 3 4
+
+The core is surrounded by one ring of dummy units, whose drains and gates are tied to VSS, and by a closed P+ guard ring. A P+ tap strip runs under the source rail of every row but the bottom one, because the ring alone leaves the inner units more than the 15 um of rule LU.2 from a tap.
+
+Each row's sources share a met1 rail that runs into the ring on both sides. Above each row a channel holds one met1 track for VBN and one for each drain net that the row uses. A unit's drain and gate climb to their tracks on met2, and a dummy's climb to the source rail of the row above. Every channel has the height of the fullest one, so that the units lie on a uniform grid and the centroids hold exactly. A vertical met2 bus for each net joins its tracks right of the array and crosses the ring to the pin.
+
+Placement check
+---------------
+
+Neither DRC nor LVS sees a bad pattern or a missing ring, so dogstim/placement.py reads every GDS listed in signoff/primitives.toml and judges both from the layout's own connectivity. It finds the units of each bit net through their diffusion and wiring, and fails unless each bit's centroid lies within one database unit of the centre of all thick-oxide gates. It fails unless the reference unit (DREF) lies inside the outermost ring of slots. It also fails on any thick-oxide device that is not inside a closed guard ring of its type, with the tap and the met1 over it both closed. A device whose drain reaches a net labelled ELEC or REF must also have a second closed ring round the first. prim_elec_nfet and prim_elec_pfet exercise that rule, and so do the layouts that tests/test_placement.py draws.
+
+Five planted faults in tests/faults/ check the checks. signoff/primitives.toml plants each in a copy of the project and rebuilds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted by
+     - Caught by
+   * - ring_metal_cut
+     - a 0.10 um slot across the met1 of the ring of prim_ring_p
+     - drc
+   * - ring_removed
+     - the array's P+ guard ring left out
+     - the placement check
+   * - bit4_linear
+     - bit 4's units moved into the first slots in raster order from the top left
+     - the placement check
+   * - ring_removed_outer
+     - the second ring of the N+ type left out, so prim_elec_nfet keeps one ring
+     - the placement check
+   * - ring_gap
+     - a 1 um gap through tap, li1 and met1 in one side of every ring, with the contacts near it left out
+     - the placement check, on prim_mirror_edge among others
+
+With ring_gap applied, a scratch run of signoff's drc and lvs checks on prim_mirror_edge, prim_nfet, prim_pfet and prim_ring_n passed, as the fault found in issue 10 did. Only the placement check catches it.
 
 Benches
 -------
 
-benches/mirror_n.sp and benches/mirror_p.sp feed 248 uA into IN from an ideal source and hold OUT at VDDH / 2. CASC comes from an ideal 50 uA into one diode-connected device of the same kind (W = 1 um, L = 1.25 um for NMOS and 1.3 um for PMOS), which puts the mirror devices about 0.3 V above Vdsat at every corner in the schematic runs. The decks print ratio_err_pct from the operating point and rout_mohm from a 1 Hz AC run at the output.
+benches/mirror_n.sp and benches/mirror_p.sp feed 248 uA into IN from an ideal source and hold OUT at VDDH / 2. CASC comes from an ideal 50 uA into one diode-connected device of the same kind. The NMOS diode (W = 1 um, L = 1.25 um) puts the mirror devices about 0.3 V above Vdsat at every corner. The PMOS diode (W = 1.5 um, L = 1.3 um) puts them about 0.4 V above Vdsat and leaves the input cascode, whose source-gate voltage grows with body effect, at least 0.5 V of source-drain voltage. The diode of issue 2 (W = 1 um) left that cascode in triode with the smaller source-gate voltage of the L = 3 um mirror, which gave a ratio error of 0.35% at ff_hot in a `signoff sim` run. The decks print ratio_err_pct from the operating point and rout_mohm from a 1 Hz AC run at the output.
+
+benches/cc_array.sp holds every drain of prim_cc_array at the units' 0.90 V and drives VBN from an ideal high-gain source so that the reference unit carries 8 uA. It prints each bit's current error against its weight times 8 uA, and bit_err_pct, the largest of their magnitudes. The project's own row cc_array_bits bounds it at 0.1%, so that wiring of the extracted array takes less than 0.02 LSB of the systematic INL budget.
 
 Results
 -------
 
-These figures come from signoff run signoff/primitives.toml inside .ci/run of issue 2, on the extracted netlists with RC parasitics.
+These figures come from ``signoff run signoff/primitives.toml`` of issue 3, on the extracted netlists with RC parasitics. The run ended SIGNOFF PASS with all five faults caught.
 
 .. list-table::
    :header-rows: 1
@@ -65,9 +128,9 @@ These figures come from signoff run signoff/primitives.toml inside .ci/run of is
      - 0.0047
    * - mirror_p_ratio (%)
      - -1 to 1
-     - -0.0202
-     - -0.0267
-     - -0.0134
+     - -0.0042
+     - -0.0176
+     - 0.0262
    * - mirror_n_rout (MOhm)
      - at least 5
      - 58.0
@@ -75,8 +138,13 @@ These figures come from signoff run signoff/primitives.toml inside .ci/run of is
      - 54.1
    * - mirror_p_rout (MOhm)
      - at least 5
-     - 42.3
-     - 52.2
-     - 33.5
+     - 23.9
+     - 24.2
+     - 22.5
+   * - cc_array_bits (%)
+     - at most 0.1
+     - 0.0130
+     - 0.0180
+     - 0.0109
 
-The rows are systematic figures only. Mismatch is not simulated here, and the pair sigma of the PMOS mirror belongs to the sizing study.
+The rows are systematic figures only. Mismatch is not simulated here. The unit and PMOS mirror pair sigmas come from the sizing study (doc/unit_sizing.rst).

@@ -105,3 +105,35 @@ def draw_markers(draw, params, outer, ndiff=None):
 
 def inner_box(content):
     return grown(content, CLEARANCE)
+
+
+# SECOND RING
+# Devices whose drains leave the chip on ELEC or REF get a second closed ring of the other type. The gap
+# from the first ring's well or marker is a choice well above the tap and well spacings it must clear.
+SECOND_RING_GAP = 1000
+
+
+def first_ring_extent(first, outer):
+    """The outline of a first ring with its well, or with its marker where it has no well."""
+    if first.kind == "n":
+        return grown(outer, tech.NWELL_ENCLOSE_NTAP)
+    return grown(outer, tech.HVI_ENCLOSE)
+
+
+def draw_second_ring(draw, params, first, first_outer):
+    """A closed ring of the other type round a guarded group. An N+ ring sits in an N-well ring only."""
+    if params.kind == first.kind:
+        raise tech.RuleError("second", "guard ring", "the second ring is of the other type than the first")
+    width, _ = check(params)
+    inner = grown(first_ring_extent(first, first_outer), SECOND_RING_GAP)
+    if params.kind == "n":
+        inner = grown(inner, tech.NWELL_ENCLOSE_NTAP)
+    outer = draw_ring(draw, params, inner)
+    if params.kind == "n":
+        well_inner = grown(inner, -tech.NWELL_ENCLOSE_NTAP)
+        for side in sides(well_inner, width + 2 * tech.NWELL_ENCLOSE_NTAP):
+            draw.box("nwell", side)
+        draw.box("hvi", grown(outer, tech.NWELL_ENCLOSE_NTAP))
+    else:
+        draw.box("hvi", grown(outer, tech.HVI_ENCLOSE))
+    return outer

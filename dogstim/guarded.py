@@ -1,13 +1,15 @@
+from dataclasses import replace
+
 import klayout.db as db
 
 from dogstim import technology as tech
 from dogstim.device import unit_device
-from dogstim.guard_ring import GuardRing, draw_markers, draw_ring, inner_box
+from dogstim.guard_ring import GuardRing, draw_markers, draw_ring, draw_second_ring, inner_box
 from dogstim.layout import Drawing, Generated, Pin, new_layout
 
 
-def guarded_device(params, name, ring=None):
-    """One unit device inside the closed guard ring of its type."""
+def guarded_device(params, name, ring=None, second=None, drain="D"):
+    """One unit device inside the closed guard ring of its type, and inside a second ring if asked."""
     layout = new_layout()
     top = layout.create_cell(name)
     draw = Drawing(layout, top)
@@ -20,10 +22,19 @@ def guarded_device(params, name, ring=None):
     outer = draw_ring(draw, ring, inner_box(device.bbox()))
     draw_markers(draw, ring, outer, ndiff=db.Region(device.diff) if params.kind == "n" else None)
 
-    generated = Generated(name, layout, top, ["D", "G", "S", "B"])
+    # PORTS
+    ports = [drain, "G", "S", "B"]
     ring_metal = db.Box(outer.left, outer.bottom, outer.right, outer.bottom + round(ring.width * 1000))
-    generated.pins = [device.pin("D"), device.pin("G"), device.pin("S"), Pin("B", "met1", ring_metal)]
+    pins = [Pin(drain, "met1", device.pin("D").box), device.pin("G"), device.pin("S"), Pin("B", "met1", ring_metal)]
+    if second is not None:
+        second_outer = draw_second_ring(draw, second, ring, outer)
+        ports.append(second.net)
+        pins.append(Pin(second.net, "met1", db.Box(second_outer.left, second_outer.bottom, second_outer.right,
+                                                    second_outer.bottom + round(second.width * 1000))))
+    generated = Generated(name, layout, top, ports)
+    generated.pins = pins
     for pin in generated.pins:
         draw.port("met1", pin.net, pin.box)
-    generated.instances = list(device.instances)
+    for item in device.instances:
+        generated.instances.append(replace(item, drain=drain if item.drain == "D" else item.drain))
     return generated
