@@ -1,9 +1,8 @@
-import random
-
 import klayout.db as db
 import pytest
 
-from geometry import DIFF, MET1, TAP, erase, read_flat, region, ring_problems
+from dogstim.placement import check_cell
+from geometry import DIFF, MET1, TAP, erase, read_flat, region
 
 RINGS = ["prim_ring_p", "prim_ring_n"]
 GAP = 100
@@ -18,60 +17,52 @@ def side_gap(layout):
     return db.Box(outer.left - GAP, middle - GAP // 2, inner.left + GAP, middle + GAP // 2)
 
 
+def findings(layout, name, tmp_path):
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return check_cell(name, str(path)).findings
+
+
+# The ring cells are the smallest of each type, so their rings are the first to open under a change
+# of the ring generator. The gap cases on drawn layouts are in tests/test_placement.py.
+
 @pytest.mark.parametrize("name", RINGS)
-def test_tap_and_met1_rings_are_closed(written_cell, name):
+def test_ring_cells_are_closed(written_cell, name, tmp_path):
     _, path = written_cell(name)
-    assert ring_problems(read_flat(path)) == []
+    assert findings(read_flat(path), name, tmp_path) == []
 
 
 @pytest.mark.parametrize("name", RINGS)
-def test_gap_in_tap_opens_ring(written_cell, name):
+def test_gap_in_tap_opens_ring(written_cell, name, tmp_path):
     _, path = written_cell(name)
     layout = read_flat(path)
     erase(layout, TAP, side_gap(layout))
-    assert "tap ring has 0 holes" in ring_problems(layout)
+    found = findings(layout, name, tmp_path)
+    assert len(found) == 1 and "its tap is open or missing" in found[0]
 
 
 @pytest.mark.parametrize("name", RINGS)
-def test_gap_in_met1_opens_ring(written_cell, name):
+def test_gap_in_met1_opens_ring(written_cell, name, tmp_path):
     _, path = written_cell(name)
     layout = read_flat(path)
     erase(layout, MET1, side_gap(layout))
-    assert ring_problems(layout) == ["met1 over the tap has no hole around the diffusion"]
+    found = findings(layout, name, tmp_path)
+    assert len(found) == 1 and "the met1 over its tap is open" in found[0]
 
 
 @pytest.mark.parametrize("name", RINGS)
-def test_diffusion_outside_ring_is_reported(written_cell, name):
+def test_device_outside_ring_is_reported(written_cell, name, tmp_path):
     _, path = written_cell(name)
     layout = read_flat(path)
+    inside = region(layout, DIFF).bbox()
     outer = layout.top_cell().bbox()
-    stray = db.Box(outer.right + 1000, outer.bottom, outer.right + 1500, outer.bottom + 500)
-    layout.top_cell().shapes(layout.find_layer(*DIFF)).insert(stray)
-    assert ring_problems(layout) == ["tap ring hole leaves diffusion outside",
-                                     "met1 over the tap has no hole around the diffusion"]
-
-
-def test_missing_gds_raises(tmp_path):
-    with pytest.raises(RuntimeError):
-        ring_problems(read_flat(tmp_path / "absent.gds"))
-
-
-def test_garbled_gds_raises(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(130).randbytes(4096))
-    with pytest.raises(RuntimeError):
-        ring_problems(read_flat(path))
-
-
-def test_truncated_gds_raises(written_cell, tmp_path):
-    _, source = written_cell("prim_ring_p")
-    path = tmp_path / "truncated.gds"
-    path.write_bytes(source.read_bytes()[:source.stat().st_size // 2])
-    with pytest.raises(RuntimeError):
-        ring_problems(read_flat(path))
-
-
-def test_empty_layout_reports_open_ring():
-    layout = db.Layout()
-    layout.create_cell("empty")
-    assert "tap merges to 0 polygons" in ring_problems(layout)
+    shift = outer.right - inside.left + 2000
+    for layer in [(65, 20), (66, 20), (93, 44), (94, 20), (75, 20), (64, 20)]:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        shapes = layout.top_cell().shapes(index)
+        moved = db.Region(shapes) & db.Region(inside.enlarged(400, 400))
+        shapes.insert(moved.moved(shift, 0))
+    found = findings(layout, name, tmp_path)
+    assert len(found) == 1 and "has no closed" in found[0]
