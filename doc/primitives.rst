@@ -111,7 +111,7 @@ benches/cc_array.sp holds every drain of prim_cc_array at the units' 0.90 V and 
 Results
 -------
 
-These figures come from ``signoff run signoff/primitives.toml`` of issue 3, on the extracted netlists with RC parasitics. The run ended SIGNOFF PASS with all five faults caught.
+These figures come from ``signoff run signoff/primitives.toml`` inside .ci/run of issue 3, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. The run ended SIGNOFF PASS with all five faults caught.
 
 .. list-table::
    :header-rows: 1
