@@ -139,7 +139,7 @@ def centroid_array(params, name):
     # DEVICES AND JUMPERS
     # A unit's drain and gate climb on met2 to their tracks. A dummy's climb to the source rail of the
     # row above, so that all its terminals sit on VSS.
-    track_spans = {}
+    track_lefts = {}
     track_bottoms = []
     jumpers = []
     instances = []
@@ -163,8 +163,8 @@ def centroid_array(params, name):
             for jumper_x, start_y, end_bottom, target in targets:
                 jumpers.append((jumper_x, start_y, end_bottom + LANDING // 2))
                 if target != "VSS":
-                    span = track_spans.setdefault((grid_row, target), [jumper_x, jumper_x])
-                    span[0], span[1] = min(span[0], jumper_x), max(span[1], jumper_x)
+                    key = grid_row, target
+                    track_lefts[key] = min(track_lefts.get(key, jumper_x), jumper_x)
             terminals = {"D": net or "VSS", "G": "VBN" if net else "VSS", "S": "VSS"}
             for item in unit.instances:
                 role = net or "DUMMY"
@@ -185,13 +185,12 @@ def centroid_array(params, name):
     bus_nets = ["VBN"] + params.bits + ["DREF"]
     devices_right = (columns - 1) * pitch_x + unit.bbox().right
     bus_x = {net: devices_right + BUS_OFFSET + index * TRACK_PITCH + half for index, net in enumerate(bus_nets)}
-    bus_ends = {}
-    for (grid_row, net), (left, _) in sorted(track_spans.items()):
+    bus_bottoms = {}
+    for (grid_row, net), left in sorted(track_lefts.items()):
         centre = track_bottoms[grid_row][net] + half
         draw.rect("met1", left - half, centre - half, bus_x[net] + half, centre + half)
         draw.via_stack(bus_x[net] - half, centre - half, bus_x[net] + half, centre + half)
-        low, high = bus_ends.get(net, (centre, centre))
-        bus_ends[net] = (min(low, centre), max(high, centre))
+        bus_bottoms[net] = min(bus_bottoms.get(net, centre), centre)
 
     # GUARD RING
     content = top.bbox()
@@ -233,10 +232,9 @@ def centroid_array(params, name):
     generated = Generated(name, layout, top, bus_nets + ["VSS"])
     pin_top = outer.top + LANDING
     for net in bus_nets:
-        if net not in bus_ends:
+        if net not in bus_bottoms:
             raise pattern_error(f"no slot uses {net}")
-        low, _ = bus_ends[net]
-        draw.rect("met2", bus_x[net] - half, low - half, bus_x[net] + half, pin_top + LANDING)
+        draw.rect("met2", bus_x[net] - half, bus_bottoms[net] - half, bus_x[net] + half, pin_top + LANDING)
         pin = db.Box(bus_x[net] - half, pin_top, bus_x[net] + half, pin_top + LANDING)
         generated.pins.append(Pin(net, "met2", pin))
         draw.port("met2", net, pin)

@@ -24,13 +24,12 @@ def guarded_device(params, name, ring=None, second=None, drain="D"):
 
     # PORTS
     ports = [drain, "G", "S", "B"]
-    ring_metal = db.Box(outer.left, outer.bottom, outer.right, outer.bottom + round(ring.width * 1000))
-    pins = [Pin(drain, "met1", device.pin("D").box), device.pin("G"), device.pin("S"), Pin("B", "met1", ring_metal)]
+    pins = [Pin(drain, "met1", device.pin("D").box), device.pin("G"), device.pin("S"),
+            Pin("B", "met1", bottom_side(outer, ring))]
     if second is not None:
         second_outer = draw_second_ring(draw, second, ring, outer)
         ports.append(second.net)
-        pins.append(Pin(second.net, "met1", db.Box(second_outer.left, second_outer.bottom, second_outer.right,
-                                                    second_outer.bottom + round(second.width * 1000))))
+        pins.append(Pin(second.net, "met1", bottom_side(second_outer, second)))
     generated = Generated(name, layout, top, ports)
     generated.pins = pins
     for pin in generated.pins:
@@ -38,3 +37,7 @@ def guarded_device(params, name, ring=None, second=None, drain="D"):
     for item in device.instances:
         generated.instances.append(replace(item, drain=drain if item.drain == "D" else item.drain))
     return generated
+
+
+def bottom_side(outer, ring):
+    return db.Box(outer.left, outer.bottom, outer.right, outer.bottom + tech.to_nm(ring.width, "width"))

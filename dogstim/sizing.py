@@ -224,13 +224,8 @@ def mirror_refusal(result, limit=None):
     return None
 
 
-def mirror_rule_failure(result):
-    """The first rule short of the Monte Carlo that a mirror size breaks, else None."""
-    refusal = mirror_refusal(result)
-    return refusal[1] if refusal else None
-
-
-def mirror_verdict(result, limit):
+def mirror_verdict(result, limit=None):
+    """Why a mirror size is refused, else None. Without a limit, only the rules short of the Monte Carlo."""
     refusal = mirror_refusal(result, limit)
     return refusal[1] if refusal else None
 
@@ -250,7 +245,7 @@ def monte_carlo_groups(results):
     """The mirror sizes that meet every rule short of the Monte Carlo, by gate area, smallest first."""
     groups = {}
     for result in results:
-        if mirror_rule_failure(result) is None:
+        if mirror_verdict(result) is None:
             groups.setdefault(result["candidate"].area, []).append(result)
     return [sorted(groups[area], key=lambda result: unit_key(result["candidate"].unit))
             for area in sorted(groups)]

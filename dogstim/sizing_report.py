@@ -6,7 +6,7 @@ from dogstim.sizing import (
     COMMAND, CORNERS, DNL_DESIGN, HEADROOM_MIN, INL_LIMIT, INL_SYSTEMATIC, MIRROR_ALLOTMENT,
     MIRROR_AREA_MIN, MIRROR_CURRENT, MIRROR_LENGTH_MIN, MIRROR_MARGIN, MIRROR_SAMPLES,
     MIRROR_SIGMA_BUDGET, MIRROR_SUPPLY, MIRROR_VDSAT_MAX, MISMATCH_SECTION, PAIRS, SIGMAS, UNIT_CURRENT,
-    UNIT_DRAIN, UNITS, StudyError, mirror_refusal, mirror_rule_failure, mirror_verdict, percent, unit_key,
+    UNIT_DRAIN, UNITS, StudyError, mirror_refusal, mirror_verdict, percent, unit_key,
     unit_verdict,
 )
 
@@ -316,7 +316,7 @@ def bracket_sentence(summary):
 def mirror_result_text(result, chosen, limit):
     if result is chosen:
         return "pass, chosen"
-    failure = mirror_rule_failure(result)
+    failure = mirror_verdict(result)
     if failure:
         return f"fail, {failure}"
     if result["sigma"] is None:
@@ -383,7 +383,7 @@ def mirror_bracket_sentence(summary):
     others = [result for result in summary["mirrors"] if result is not chosen]
     below = [result for result in others if result["candidate"].area <= area]
     above = [result for result in others
-             if result["candidate"].area > area and mirror_rule_failure(result) is None]
+             if result["candidate"].area > area and mirror_verdict(result) is None]
     if below:
         reasons = {}
         for result in below:
