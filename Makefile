@@ -22,6 +22,8 @@ check-sizing:
 check-placement: all
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.placement signoff/primitives.toml \
 		--centroid prim_cc_array=D0,D1,D2,D3,D4 --core prim_cc_array=DREF
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.placement signoff/mim_array.toml \
+		--centroid mim_array6=B0,B1,B2,B3,B4,B5,B6
 
 # TESTS
 
@@ -32,6 +34,7 @@ unit:
 
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/mim_array.toml
 	signoff run signoff/stim_channel.toml
 
 pending:

@@ -24,6 +24,23 @@ class Instance:
     length_um: float
     dummy: bool = False
 
+    def line(self):
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} "
+                f"{self.model} w={self.width_um:g} l={self.length_um:g}")
+
+
+@dataclass
+class Capacitor:
+    name: str
+    model: str
+    top: str
+    bottom: str
+    width_um: float
+    length_um: float
+
+    def line(self):
+        return f"X{self.name} {self.top} {self.bottom} {self.model} w={self.width_um:g} l={self.length_um:g}"
+
 
 @dataclass
 class Generated:
@@ -51,11 +68,7 @@ class Generated:
 
     def spice(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        for device in self.instances:
-            lines.append(
-                f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-                f"{device.model} w={device.width_um:g} l={device.length_um:g}"
-            )
+        lines.extend(device.line() for device in self.instances)
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

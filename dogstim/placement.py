@@ -2,6 +2,7 @@ import argparse
 import math
 import sys
 import tomllib
+from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -12,18 +13,27 @@ from dogstim import technology as tech
 
 # CONNECTIVITY
 # Source and drain ("sd") are diffusion less poly, so a gate never joins its own source to its drain.
+# A via3 inside capm lands on the MIM top plate and one outside it on met3. capm never joins the met3
+# below it, because the dielectric lies between them.
 
-DRAWN = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2"]
+DRAWN = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4",
+         "capm"]
 CONNECTIONS = [
     ("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"),
     ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
+    ("met2", "via2"), ("via2", "met3"),
+    ("via3_on_capm", "capm"), ("via3_on_capm", "met4"),
+    ("via3_on_met3", "met3"), ("via3_on_met3", "met4"),
 ]
-LABELLED = ["li", "met1", "met2"]
+UNCONNECTED = ["diff", "via3"]
+LABELLED = ["li", "met1", "met2", "met3", "met4"]
 MARKERS = ["nsdm", "psdm", "nwell", "hvi"]
 
 ELECTRODES = ["ELEC", "REF"]
 TOLERANCE_DBU = 1
 OWN_RING = {"NMOS": "P+", "PMOS": "N+"}
+THICK_OXIDE = "thick-oxide"
+MIM = "MIM"
 
 
 class PlacementError(Exception):
@@ -50,18 +60,42 @@ class Device:
 
 
 @dataclass
+class Array:
+    """The units of one kind in a cell, the centre that bits are judged against, and the slot lines."""
+
+    kind: str
+    centre: tuple
+    columns: list
+    rows: list
+    pitch: tuple
+
+    def slots_next_to_centre(self):
+        """Slot positions within one pitch of the centre in x and in y, the centre slot included."""
+        near_x = near_lines(self.columns, self.centre[0], self.pitch[0])
+        near_y = near_lines(self.rows, self.centre[1], self.pitch[1])
+        return [(x, y) for x in near_x for y in near_y]
+
+
+@dataclass
 class Result:
     cell: str
     devices: int = 0
+    mim_units: int = 0
     findings: list = field(default_factory=list)
-    centre: tuple = None
+    centres: dict = field(default_factory=dict)
     centroids: dict = field(default_factory=dict)
     offsets: dict = field(default_factory=dict)
+    beside: dict = field(default_factory=dict)
     core: dict = field(default_factory=dict)
 
     @property
     def passed(self):
         return not self.findings
+
+    @property
+    def centre(self):
+        """The array centre when the nets were judged against one kind of array only."""
+        return next(iter(self.centres.values())) if len(self.centres) == 1 else None
 
 
 # READING
@@ -99,9 +133,12 @@ class Connectivity:
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.layers = {name: self.extractor.make_polygon_layer(self.index(name), name) for name in DRAWN}
         self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
-        self.extractor.register(self.layers["sd"], "sd")
+        self.layers["via3_on_capm"] = self.layers["via3"] & self.layers["capm"]
+        self.layers["via3_on_met3"] = self.layers["via3"] - self.layers["capm"]
+        for name in ("sd", "via3_on_capm", "via3_on_met3"):
+            self.extractor.register(self.layers[name], name)
         for name in self.layers:
-            if name != "diff":
+            if name not in UNCONNECTED:
                 self.extractor.connect(self.layers[name])
         for first, second in CONNECTIONS:
             self.extractor.connect(self.layers[first], self.layers[second])
@@ -120,6 +157,11 @@ class Connectivity:
             diffusion = db.Region(polygon)
             slot = gate_centre(self.thick_gates & diffusion)
             self.devices.append(Device(diffusion, device_kind(diffusion, markers), slot))
+
+        # MIM UNITS
+        self.capacitors = self.layers["capm"].merged()
+        self.mim_units = sorted(self.capacitors.each(),
+                                key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
 
         # RINGS
         # Keep each tap polygon with its holes and the loops of the met1 over it.
@@ -173,6 +215,32 @@ class Connectivity:
         for net in nets:
             terminals += self.extractor.shapes_of_net(net, self.layers["sd"], True)
         return self.gates.interacting(terminals)
+
+    def mim_units_on(self, nets):
+        """MIM units whose bottom plate, the met3 under the capm, belongs to one of the nets."""
+        plates = db.Region()
+        for net in nets:
+            plates += self.extractor.shapes_of_net(net, self.layers["met3"], True)
+        return list(self.capacitors.overlapping(plates).each())
+
+    # ARRAYS
+
+    def array(self, kind):
+        """The thick-oxide or MIM array of the cell, or None if the cell has no unit of that kind."""
+        if kind == MIM:
+            boxes = [polygon.bbox() for polygon in self.mim_units]
+            slots = [box_centre(box) for box in boxes]
+            outline = self.capacitors.bbox()
+        else:
+            boxes = [device.diffusion.bbox() for device in self.devices]
+            slots = [device.slot for device in self.devices]
+            outline = self.thick_gates.bbox()
+        if not boxes:
+            return None
+        reach = (min(box.width() for box in boxes), min(box.height() for box in boxes))
+        columns = slot_lines([x for x, _ in slots], reach[0])
+        rows = slot_lines([y for _, y in slots], reach[1])
+        return Array(kind, box_centre(outline), columns, rows, (smallest_step(columns), smallest_step(rows)))
 
     # RINGS AROUND A DEVICE
 
@@ -240,39 +308,94 @@ def labelled_net(cell, name, result):
 # CENTROIDS
 
 def gate_centre(shape):
-    box = shape.bbox()
+    return box_centre(shape.bbox())
+
+
+def box_centre(box):
     return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)
 
 
-def check_centroids(cell, nets, result):
-    if cell.thick_gates.is_empty():
-        result.findings.append("no thick-oxide gate to take the array centre from")
-        return
-    box = cell.thick_gates.bbox()
-    centre = (Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2))
-    result.centre = centre
+def within_tolerance(offset):
+    return abs(offset[0]) <= TOLERANCE_DBU and abs(offset[1]) <= TOLERANCE_DBU
 
+
+def difference(point, origin):
+    return point[0] - origin[0], point[1] - origin[1]
+
+
+def distance_squared(offset):
+    return offset[0] ** 2 + offset[1] ** 2
+
+
+def units_of(cell, name, labelled, arrays, result):
+    """The array that the net's units belong to, their centres and their count, or None once noted."""
+    gates = cell.gates_on(labelled)
+    capacitors = cell.mim_units_on(labelled)
+    if not gates.is_empty() and capacitors:
+        result.findings.append(f"net {name} reaches both transistors and MIM units")
+        return None
+    if gates.is_empty() and not capacitors:
+        result.findings.append(f"net {name} reaches no device")
+        return None
+
+    kind = MIM if capacitors else THICK_OXIDE
+    if kind not in arrays:
+        arrays[kind] = cell.array(kind)
+        if arrays[kind] is None:
+            result.findings.append("no thick-oxide gate to take the array centre from")
+    if arrays[kind] is None:
+        return None
+
+    if kind == MIM:
+        return arrays[kind], [box_centre(polygon.bbox()) for polygon in capacitors], len(capacitors)
+    units = sum(1 for device in cell.devices if not gates.overlapping(device.diffusion).is_empty())
+    return arrays[kind], [gate_centre(polygon) for polygon in gates.each()], units
+
+
+def check_centroids(cell, nets, result):
+    arrays = {}
     off = []
     for name in nets:
         labelled = labelled_net(cell, name, result)
         if labelled is None:
             continue
-        centres = [gate_centre(polygon) for polygon in cell.gates_on(labelled).each()]
-        if not centres:
-            result.findings.append(f"net {name} reaches no device")
+        found = units_of(cell, name, labelled, arrays, result)
+        if found is None:
             continue
+        array, centres, units = found
+        result.centres[array.kind] = array.centre
         centroid = (sum(x for x, _ in centres) / len(centres), sum(y for _, y in centres) / len(centres))
-        offset = (centroid[0] - centre[0], centroid[1] - centre[1])
+        offset = difference(centroid, array.centre)
         result.centroids[name] = centroid
         result.offsets[name] = offset
-        if abs(offset[0]) > TOLERANCE_DBU or abs(offset[1]) > TOLERANCE_DBU:
-            off.append((-(offset[0] ** 2 + offset[1] ** 2), name, offset))
+
+        # A bit of one unit cannot sit on the centre of an array with an even number of slots a side,
+        # so it may take any slot next to the centre, to within the same 1 dbu. On the centre slot itself
+        # it keeps the centroid rule and its message.
+        miss = offset
+        beside = None
+        if units == 1:
+            slots = array.slots_next_to_centre()
+            nearest = min(slots, key=lambda slot: distance_squared(difference(centroid, slot)), default=None)
+            if nearest is not None and not within_tolerance(difference(nearest, array.centre)):
+                beside = nearest
+                miss = difference(centroid, nearest)
+        if within_tolerance(miss):
+            if beside is not None:
+                result.beside[name] = beside
+            continue
+        off.append((-distance_squared(miss), name, offset, beside is not None, miss))
 
     # Worst first, so that a fault entry can match the first line
-    for _, name, (dx, dy) in sorted(off):
+    for _, name, (dx, dy), slotted, miss in sorted(off):
         distance = math.hypot(dx, dy)
-        result.findings.append(f"centroid of {name} lies {distance:.1f} dbu from the array centre, "
-                               f"at dx {dbu_text(dx)} dy {dbu_text(dy)} dbu")
+        if slotted:
+            result.findings.append(f"{name} sits {distance:.1f} dbu from the array centre, at dx {dbu_text(dx)} "
+                                   f"dy {dbu_text(dy)} dbu, which is {math.hypot(*miss):.1f} dbu from the "
+                                   f"nearest slot next to it")
+        else:
+            result.findings.append(f"centroid of {name} lies {distance:.1f} dbu from the array centre, "
+                                   f"at dx {dbu_text(dx)} dy {dbu_text(dy)} dbu")
 
 
 # CORE
@@ -281,16 +404,38 @@ def check_centroids(cell, nets, result):
 # then still counts as on it, and the columns of a grid stay apart because their diffusions sit side by
 # side without overlap.
 
+def runs(centres, reach):
+    """The sorted centres in runs, where neighbours within a run lie closer than reach."""
+    ordered = sorted(centres)
+    found = [[ordered[0]]]
+    for value in ordered[1:]:
+        if value - found[-1][-1] < reach:
+            found[-1].append(value)
+        else:
+            found.append([value])
+    return found
+
+
 def edge_lines(centres, reach):
     """The centres on the first or the last line, where lines are runs of centres closer than reach."""
-    ordered = sorted(set(centres))
-    lines = [[ordered[0]]]
-    for value in ordered[1:]:
-        if value - lines[-1][-1] < reach:
-            lines[-1].append(value)
-        else:
-            lines.append([value])
+    lines = runs(centres, reach)
     return set(lines[0]) | set(lines[-1])
+
+
+def slot_lines(centres, reach):
+    """One position for each line of slots, the one that most of its units share."""
+    # Take the commonest position rather than the mean, so that one nudged unit moves neither its own
+    # line nor the pitch
+    return [Counter(line).most_common(1)[0][0] for line in runs(centres, reach)]
+
+
+def smallest_step(lines):
+    return min((second - first for first, second in zip(lines, lines[1:])), default=None)
+
+
+def near_lines(lines, centre, pitch):
+    limit = (pitch or 0) + TOLERANCE_DBU
+    return [line for line in lines if abs(line - centre) <= limit]
 
 
 def check_core(cell, nets, result):
@@ -362,6 +507,7 @@ def check_cell(name, path, centroid_nets=(), electrodes=ELECTRODES, core_nets=()
     try:
         cell = read_cell(path, name)
         result.devices = len(cell.devices)
+        result.mim_units = len(cell.mim_units)
         if centroid_nets:
             check_centroids(cell, centroid_nets, result)
         if core_nets:
@@ -433,8 +579,13 @@ def main(argv=None):
         result = check_cell(name, path, groups.get(name, ()), electrodes, cores.get(name, ()))
         if result.passed:
             counts = [plural(result.devices, "thick-oxide device")]
-            if result.offsets:
-                counts.append(f"{plural(len(result.offsets), 'centroid')} within {TOLERANCE_DBU} dbu")
+            if result.mim_units:
+                counts.append(plural(result.mim_units, "MIM unit"))
+            centred = len(result.offsets) - len(result.beside)
+            if centred:
+                counts.append(f"{plural(centred, 'centroid')} within {TOLERANCE_DBU} dbu")
+            if result.beside:
+                counts.append(f"{plural(len(result.beside), 'one-unit bit')} in a slot next to the centre")
             if result.core:
                 counts.append(f"{plural(len(result.core), 'core net')} clear of the outer ring")
             print(f"{name}: PASS, {', '.join(counts)}")

@@ -267,6 +267,31 @@ ERROR_LINE = re.compile(r"\b(error|warning|failed|fatal|abort\w*|iteration limit
                         r"timestep too small|singular)\b", re.IGNORECASE)
 
 
+def named_values(lines, expected, error):
+    """The value printed under each expected name, once and finite, or the error naming the first problem."""
+    found = {}
+    wanted = set(expected)
+    for line in lines:
+        match = VALUE_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise error(f"{name} is printed twice")
+        try:
+            figure = float(value)
+        except ValueError:
+            raise error(f"cannot parse the value {value!r} of {name}") from None
+        if not math.isfinite(figure):
+            raise error(f"{name} is {value}")
+        found[name] = figure
+    missing = [name for name in expected if name not in found]
+    if missing:
+        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
+        raise error(f"no value for {missing[0]}{more}")
+    return found
+
+
 def parse_output(text, expected):
     """The named values of an ngspice run, or OutputError naming the first problem."""
     lines = text.splitlines()
@@ -276,27 +301,7 @@ def parse_output(text, expected):
     if DONE not in (line.strip() for line in lines):
         raise OutputError(f"output is truncated, it ends before {DONE}")
 
-    found = {}
-    wanted = set(expected)
-    for line in lines:
-        match = VALUE_LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise OutputError(f"{name} is printed twice")
-        try:
-            figure = float(value)
-        except ValueError:
-            raise OutputError(f"cannot parse the value {value!r} of {name}") from None
-        if not math.isfinite(figure):
-            raise OutputError(f"{name} is {value}")
-        found[name] = figure
-    missing = [name for name in expected if name not in found]
-    if missing:
-        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
-        raise OutputError(f"no value for {missing[0]}{more}")
-    return found
+    return named_values(lines, expected, OutputError)
 
 
 # DECKS

@@ -20,6 +20,15 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -77,6 +86,32 @@ VIA_SPACE = Rule(170, "via.2")
 MET1_ENCLOSE_VIA = Rule(85, "via.5a")
 MET2_ENCLOSE_VIA = Rule(85, "m2.5")
 
+MET2_WIDTH = Rule(140, "m2.1")
+MET2_SPACE = Rule(140, "m2.2")
+VIA2_SIZE = Rule(200, "via2.1a")
+VIA2_SPACE = Rule(200, "via2.2")
+MET2_ENCLOSE_VIA2 = Rule(85, "via2.5")
+MET3_ENCLOSE_VIA2 = Rule(65, "m3.4")
+MET3_WIDTH = Rule(300, "m3.1")
+MET3_SPACE = Rule(300, "m3.2")
+MET3_WIDE_SPACE = Rule(400, "m3.3cd")
+MET3_AREA = Rule(240_000, "m3.6")
+VIA3_SIZE = Rule(200, "via3.1")
+VIA3_SPACE = Rule(200, "via3.2")
+MET3_ENCLOSE_VIA3 = Rule(90, "via3.5")
+MET4_ENCLOSE_VIA3 = Rule(65, "m4.3")
+MET4_WIDTH = Rule(300, "m4.1")
+MET4_WIDE_SPACE = Rule(400, "m4.5ab")
+
+CAPM_WIDTH_MIN = Rule(1000, "capm.1")
+CAPM_SPACE = Rule(840, "capm.2a")
+PLATE_SPACE = Rule(1200, "capm.2b")
+MET3_ENCLOSE_CAPM = Rule(140, "capm.3")
+CAPM_ENCLOSE_VIA3 = Rule(140, "capm.4")
+CAPM_TO_VIA3 = Rule(140, "capm.5")
+CAPM_TO_VIA2 = Rule(100, "capm.8")
+CAPM_TO_MET3 = Rule(1340, "capm.11 of the kit's Magic rules")
+
 IMPLANT_ENCLOSE_DIFF = Rule(125, "nsd.5a")
 HVNTM_ENCLOSE_NDIFF = Rule(185, "hvntm.3")
 HVI_ENCLOSE = Rule(185, "HVI output rule of the kit's Magic technology")
@@ -89,6 +124,7 @@ DEVICES = {
     "n": "sky130_fd_pr__nfet_g5v0d10v5",
     "p": "sky130_fd_pr__pfet_g5v0d10v5",
 }
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 class RuleError(ValueError):
