@@ -3,7 +3,7 @@ CELLS := $(wildcard cells/*.py)
 GDS := $(patsubst cells/%.py,build/gds/%.gds,$(CELLS))
 SOURCES := $(wildcard dogstim/*.py)
 
-.PHONY: all test unit sizing check-sizing check-placement signoff pending clean
+.PHONY: all test unit sizing check-sizing check-placement bench-router signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS)
@@ -25,9 +25,12 @@ check-placement: all
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.placement signoff/mim_array.toml \
 		--centroid mim_array6=B0,B1,B2,B3,B4,B5,B6
 
+bench-router:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.router_bench --seed 1
+
 # TESTS
 
-test: all unit check-sizing check-placement signoff pending
+test: all unit check-sizing check-placement bench-router signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

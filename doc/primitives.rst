@@ -44,6 +44,9 @@ Every device is drawn as vertical poly fingers on one diffusion, with a dummy fi
    * - prim_elec_pfet
      - ELEC G S B VSS
      - pfet_g5v0d10v5, 4 fingers of 5 um at L = 3 um, with its drain on ELEC, in an N+ ring (B) and a second P+ ring (VSS)
+   * - prim_route
+     - INP INN OUT VBN VDDH VSS
+     - a five-transistor amplifier (an NMOS pair of 2 fingers of 2 um at L = 1 um under a PMOS mirror load of the same size, with an NMOS tail of 2 fingers of 4 um), each device in its own ring, wired by the router
 
 The mirror's input column holds the input device under its cascode, and the output column the same. A met1 link at the shared height of the two bars joins each mirror device's drain to its cascode's source. The gates of both mirror devices join IN across the gap between the columns, and the input cascode's drain reaches that join through met2.
 
@@ -75,7 +78,7 @@ Placement check
 
 Neither DRC nor LVS sees a bad pattern or a missing ring, so dogstim/placement.py reads every GDS listed in signoff/primitives.toml and judges both from the layout's own connectivity. It finds the units of each bit net through their diffusion and wiring, and fails unless each bit's centroid lies within one database unit of the centre of all thick-oxide gates. A bit of one unit off the centre slot must instead sit within one database unit of a slot next to the centre. The same check reads the MIM array of signoff/mim_array.toml (doc/mim_array.rst). It fails unless the reference unit (DREF) lies inside the outermost ring of slots. It also fails on any thick-oxide device that is not inside a closed guard ring of its type, with the tap and the met1 over it both closed. A device whose drain reaches a net labelled ELEC or REF must also have a second closed ring round the first. prim_elec_nfet and prim_elec_pfet exercise that rule, and so do the layouts that tests/test_placement.py draws.
 
-Five planted faults in tests/faults/ check the checks. signoff/primitives.toml plants each in a copy of the project and rebuilds.
+Six planted faults in tests/faults/ check the checks. signoff/primitives.toml plants each in a copy of the project and rebuilds.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +101,30 @@ Five planted faults in tests/faults/ check the checks. signoff/primitives.toml p
    * - ring_gap
      - a 1 um gap through tap, li1 and met1 in one side of every ring, with the contacts near it left out
      - the placement check, on prim_mirror_edge among others
+   * - route_via_missing
+     - the router's via1 left out where a route changes layer, with both landings kept
+     - lvs, on prim_route
 
 With ring_gap applied, a scratch run of signoff's drc and lvs checks on prim_mirror_edge, prim_nfet, prim_pfet and prim_ring_n passed, as the fault found in issue 10 did. Only the placement check catches it.
+
+Router
+------
+
+dogstim/router.py wires signal and bias nets on two layers, met1 on horizontal tracks and met2 on vertical tracks. Wires that carry the full-scale current stay with the cell code, so the router draws one wire width.
+
+Every wire, via landing and mcon landing on a track is one band 0.32 um wide. That is a via1 of 0.15 um (via.1a) with the 0.085 um enclosure of via.5a and m2.5 on every side, and it also holds an mcon with the m1.4 and m1.5 enclosures. Tracks stand 0.46 um apart, the band plus the 0.14 um of m1.2 and m2.2, so a via on any track clears a wire or a via on the next track.
+
+The router takes the nets in a fixed order and routes each with an A* search on the two-layer grid, at a cost of one per track step and four per via. A net of three or more pins grows from the first pin, and each search runs from the whole tree already routed to the nearest pin still apart. Every met1 and met2 shape of the layout is an obstacle with its spacing, except the polygons that touch a pin of the net being routed. Routed nets become obstacles for the nets after them.
+
+A pin is a box on li1, met1 or met2. A met1 track reaches a pin whose height it runs through, and a met2 track a pin whose width it crosses. The landing may slide along its own track onto the pin, by less than half a pitch, with a via1 down to a met1 pin and an mcon onto an li1 pin. A pin narrower than the pitch in both directions must therefore sit on a track, and the amplifier places each device so that its gate pad's centre lies on a met2 track. The tree keeps its own vias away from the grid points next to such a sliding via, which would otherwise merge with it.
+
+The router raises an error and writes nothing when a pin is reached by no track (naming the pin) or when a net cannot reach one of its pins (naming the net and the pin). The cell's build then stops. GDS is written without time stamps, so the same input gives the same bytes.
+
+For each net, the route report in build/route/ gives the length on each layer, the via1 and mcon counts, and the largest resistance from the net's first pin to another pin along the tree. The resistance uses the sheet resistances of met1 and met2 and the resistance of one via1 and one mcon, read from the typical corner file of the kit's combined library.
+
+``make bench-router`` routes a field of 150 by 130 um with 60 nets of two to six pins (seed 1). Each net's pins lie within a window of 40 tracks, and the field generator draws a comb route on tracks of its own for every net, with a free track around it. The field is therefore routable, but the router never sees the combs. The bench prints the nets routed, the total length, the via count and the time of the routing step alone. CI runs it once and fails only if a net is left unrouted.
+
+BENCH_RESULTS
 
 Benches
 -------

@@ -3,6 +3,9 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
+from dogstim.router import RouteError
 from dogstim.technology import RuleError
 
 
@@ -19,7 +22,8 @@ def build(cell_file, out):
     stem = Path(cell_file).stem
     gds = Path(out) / "gds" / f"{stem}.gds"
     spice = Path(out) / "spice" / f"{stem}.spice"
-    for path in (gds, spice):
+    report = Path(out) / "route" / f"{stem}.txt"
+    for path in (gds, spice, report):
         path.unlink(missing_ok=True)
 
     generated = load(cell_file)
@@ -29,12 +33,23 @@ def build(cell_file, out):
     spice.parent.mkdir(parents=True, exist_ok=True)
     partial_gds = gds.with_name(f"{gds.stem}.part.gds")
     partial_spice = spice.with_name(f"{spice.stem}.part.spice")
-    generated.layout.write(str(partial_gds))
+    write_gds(generated.layout, partial_gds)
     partial_spice.write_text(f"* {generated.name}, written by dogstim.build from {cell_file}\n"
                              + generated.spice())
     partial_gds.replace(gds)
     partial_spice.replace(spice)
+    routing = getattr(generated, "routing", None)
+    if routing is not None:
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(f"* {generated.name} routes, written by dogstim.build from {cell_file}\n" + routing.report())
     return gds, spice
+
+
+def write_gds(layout, path):
+    # Leave the time stamps out, so that the same cell gives the same bytes
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
 
 
 def main(argv=None):
@@ -45,7 +60,7 @@ def main(argv=None):
     for cell_file in args.cells:
         try:
             gds, spice = build(cell_file, args.out)
-        except RuleError as error:
+        except (RuleError, RouteError) as error:
             print(f"{cell_file}: {error}", file=sys.stderr)
             return 1
         print(f"{gds} {spice}")

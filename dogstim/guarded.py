@@ -8,9 +8,9 @@ from dogstim.guard_ring import GuardRing, draw_markers, draw_ring, draw_second_r
 from dogstim.layout import Drawing, Generated, Pin, new_layout
 
 
-def guarded_device(params, name, ring=None, second=None, drain="D"):
+def guarded_device(params, name, ring=None, second=None, drain="D", layout=None, labelled=True):
     """One unit device inside the closed guard ring of its type, and inside a second ring if asked."""
-    layout = new_layout()
+    layout = layout or new_layout()
     top = layout.create_cell(name)
     draw = Drawing(layout, top)
     device = unit_device(params, layout=layout)
@@ -32,8 +32,9 @@ def guarded_device(params, name, ring=None, second=None, drain="D"):
         pins.append(Pin(second.net, "met1", bottom_side(second_outer, second)))
     generated = Generated(name, layout, top, ports)
     generated.pins = pins
-    for pin in generated.pins:
-        draw.port("met1", pin.net, pin.box)
+    if labelled:
+        for pin in generated.pins:
+            draw.port("met1", pin.net, pin.box)
     for item in device.instances:
         generated.instances.append(replace(item, drain=drain if item.drain == "D" else item.drain))
     return generated

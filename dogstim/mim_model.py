@@ -1,7 +1,7 @@
-import os
 import re
 from pathlib import Path
 
+from dogstim.kit_parameters import ModelError, kit_root, spice_number, written_values
 from dogstim.sizing import named_values
 
 # ARRAY
@@ -37,45 +37,14 @@ PARAMETER_FILE = Path("libs.tech/combined/continuous/parameters_cap_nom.spice")
 PARAMETERS = ("sw_cap_mim_ca", "sw_cap_mim_dw")
 
 
-class ModelError(ValueError):
-    """A kit parameter that cannot be read: a missing file or name, or a garbled value."""
-
-
 class BenchError(ValueError):
     """A bench output that holds a problem line or a missing or garbled figure, or figures that miss a limit."""
 
 
 # KIT PARAMETERS
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-STATEMENT = re.compile(r"\.param\s+(\w+)\s*=\s*(.*)", re.IGNORECASE)
 NOMINAL = re.compile(r"\{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}"
                      r"(?:\s*\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*.*)?", re.IGNORECASE)
-
-
-def spice_number(text):
-    """A plain SPICE number with an optional scale suffix, or ValueError."""
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    mantissa, suffix = match.groups()
-    return float(mantissa) * (SCALES[suffix.lower()] if suffix else 1.0)
-
-
-def param_statements(text):
-    """The .param statements of a SPICE file, continuation lines joined and comments removed."""
-    statements = []
-    for line in text.splitlines():
-        line = line.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    return [statement for statement in statements if statement.lower().startswith(".param")]
 
 
 def nominal_value(name, expression, path):
@@ -94,34 +63,8 @@ def nominal_value(name, expression, path):
 
 def read_parameters(path, names):
     """The nominal value of each name from the .param statements of one kit file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    written = {}
-    for statement in param_statements(path.read_text()):
-        match = STATEMENT.fullmatch(statement)
-        if match:
-            written.setdefault(match.group(1).lower(), []).append(match.group(2))
-
-    found = {}
-    for name in names:
-        expressions = written.get(name.lower(), [])
-        if not expressions:
-            raise ModelError(f"no value for {name} in {path}")
-        if len(expressions) > 1:
-            raise ModelError(f"{name} is set {len(expressions)} times in {path}")
-        found[name] = nominal_value(name, expressions[0], path)
-    return found
-
-
-def kit_root(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise ModelError("PDK_ROOT is not set")
-    kit = Path(root) / "sky130A"
-    if not kit.is_dir():
-        raise ModelError(f"{kit} is missing")
-    return kit
+    written = written_values(path, names, pairs=False)
+    return {name: nominal_value(name, expression, path) for name, expression in written.items()}
 
 
 def kit_parameters(pdk_root=None):

@@ -19,6 +19,7 @@ Two more targets serve the design work.
 |---|---|
 | `make sizing` | reruns the unit sizing study (doc/unit_sizing.rst), which writes dogstim/unit_sizing.toml |
 | `make check-placement` | runs our placement check on every cell of signoff/primitives.toml and signoff/mim_array.toml |
+| `make bench-router` | routes a fixed field of 60 nets over 150 by 130 um and prints the router's figures (doc/primitives.rst) |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is printed at the end of `make test`.
 
@@ -42,6 +43,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | cascoded mirror | dogstim/mirror.py | kind, mirror and cascode unit devices, ratio |
 | common-centroid array | dogstim/centroid_array.py | unit device, bit weights, pattern, dummy ring |
 | MIM array | dogstim/mim_array.py | unit width and length, bit weights, pattern, dummy ring |
+| router | dogstim/router.py | placed cell, routing area, track origin, nets in order with their pins |
 
 Each generator returns the drawn cell with its pins and the SPICE subcircuit made from the same parameter record. The subcircuit holds one instance for every finger or MIM unit, never m=N, because the kit's mismatch model gives an m=N instance one draw for all its copies. A parameter that breaks a design rule raises an error that names the parameter and the rule, and `make` then stops without writing that cell's GDS.
 
@@ -49,7 +51,7 @@ Each generator returns the drawn cell with its pins and the SPICE subcircuit mad
 
 | Configuration | Cells |
 |---|---|
-| signoff/primitives.toml | prim_nfet, prim_pfet (a unit device in its ring), prim_mirror_n, prim_mirror_p (1:1 cascoded mirrors at 248 uA), prim_mirror_edge (a 1:3 mirror of narrow fingers), prim_ring_p, prim_ring_n (the smallest device in each ring type), prim_cc_array (the 31 unit sources and the reference unit in common centroid) |
+| signoff/primitives.toml | prim_nfet, prim_pfet (a unit device in its ring), prim_mirror_n, prim_mirror_p (1:1 cascoded mirrors at 248 uA), prim_mirror_edge (a 1:3 mirror of narrow fingers), prim_ring_p, prim_ring_n (the smallest device in each ring type), prim_cc_array (the 31 unit sources and the reference unit in common centroid), prim_elec_nfet, prim_elec_pfet (electrode devices with a second ring), prim_route (a five-transistor amplifier wired by the router) |
 | signoff/mim_array.toml | mim_array6 (the 6-bit test array of MIM units for the SAR of the next release, doc/mim_array.rst) |
 | signoff/stim_channel.toml | stim_channel, with no layout yet |
 
@@ -59,6 +61,7 @@ Each generator returns the drawn cell with its pins and the SPICE subcircuit mad
 |---|---|---|
 | sizing study | dogstim/sizing.py | the unit source and PMOS mirror sizes from a Monte Carlo of the kit's mismatch models |
 | placement check | dogstim/placement.py | each bit's centroid in the built GDS of a transistor or MIM array, and a closed guard ring of the right type around every thick-oxide device |
+| router bench | dogstim/router_bench.py | that a routable field of the channel's size, 60 nets of two to six pins, routes completely |
 | MIM hand calculation | dogstim/mim_model.py | the MIM bench's unit capacitance against the kit model's, from the kit's parameter file |
 
 None is judged by signoff, so each has its own tests, and the placement check also has planted faults in tests/faults/ that signoff/primitives.toml and signoff/mim_array.toml run.
