@@ -124,7 +124,71 @@ For each net, the route report in build/route/ gives the length on each layer, t
 
 ``make bench-router`` routes a field of 150 by 130 um with 60 nets of two to six pins (seed 1). Each net's pins lie within a window of 40 tracks, and the field generator draws a comb route on tracks of its own for every net, with a free track around it. The field is therefore routable, but the router never sees the combs. The bench prints the nets routed, the total length, the via count and the time of the routing step alone. CI runs it once and fails only if a net is left unrouted.
 
-BENCH_RESULTS
+The router cannot yet do the following.
+
+- It draws one wire width on two layers, with met1 only horizontal and met2 only vertical, and no wrong-way jog.
+- It routes nets in the order given with no rip-up, so an early net can block a later one in a field the combs prove routable.
+- It reaches a pin only along a track, so a pin narrower than the pitch in both directions must be placed on a track. The rows keep 0.46 um and do not follow the 0.34 um row grid of the hd cells, and no hd cell's li1 pin has been routed yet.
+- It treats met1 and met2 as obstacles, but not the via1 and mcon cuts already drawn in the layout.
+- Its cost counts track steps and vias only, not resistance or coupling, and the resistance it reports is the worst path from the first pin, not a tree model for timing.
+
+The figures below come from ``make bench-router`` inside .ci/run of issue 8, on a clean clone pinned to 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - nets routed
+     - 60 of 60 (260 pins)
+   * - total length
+     - 1346.0 um
+   * - vias
+     - 308
+   * - routing time
+     - 6.70 s
+
+The route report of prim_route, from the same build, gives these nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Pins
+     - met1 (um)
+     - met2 (um)
+     - Vias
+     - Resistance (Ohm)
+   * - X
+     - 4
+     - 12.42
+     - 14.95
+     - 7
+     - 26.67
+   * - OUT
+     - 2
+     - 0.46
+     - 9.69
+     - 4
+     - 21.96
+   * - TAIL
+     - 3
+     - 6.90
+     - 10.58
+     - 6
+     - 24.29
+   * - VDDH
+     - 4
+     - 11.96
+     - 4.41
+     - 7
+     - 24.00
+   * - VSS
+     - 4
+     - 5.06
+     - 12.92
+     - 6
+     - 20.70
 
 Benches
 -------
@@ -136,7 +200,7 @@ benches/cc_array.sp holds every drain of prim_cc_array at the units' 0.90 V and 
 Results
 -------
 
-These figures come from ``signoff run signoff/primitives.toml`` inside .ci/run of issue 3, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. The run ended SIGNOFF PASS with all five faults caught.
+These figures come from ``signoff run signoff/primitives.toml`` inside .ci/run of issue 8, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. They are the same as in the run of issue 3. The run ended SIGNOFF PASS with all six faults caught and prim_route through drc, lvs and pex.
 
 .. list-table::
    :header-rows: 1
