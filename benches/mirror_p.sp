@@ -15,7 +15,7 @@ XMB casc casc vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3
 * OUTPUT HELD AT MID-SUPPLY
 Vout out 0 {vdd/2} ac 1
 
-Xdut in out casc vddh prim_mirror_p
+Xdut in out casc casc vddh prim_mirror_p
 
 .control
 * operating point and ratio

@@ -3,7 +3,7 @@ Review table of the channel plan
 
 We keep this table so that every case raised against the channel plan is tracked to a test or a run that closes it. It has one row for each of the eight serious findings and the twelve minor findings of the design review of the channel plan, one row for each of the four cases of the second review in issue 6, and one row for each fault that our own runs found in the plan or in our checks. Each row names the test, bench row, fault or run that covers it, and says whether that has run yet.
 
-The figures in the failing cases of rows F1 to M12 come from the design review's own ngspice hand checks on the kit's models, at schematic level and without parasitics. The figures of rows S1 to S4 are the second review's hand arithmetic from reading the plan, and nothing behind them was simulated. Rows R1 to R4 rest on runs of ours, which their text names.
+The figures in the failing cases of rows F1 to M12 come from the design review's own ngspice hand checks on the kit's models, at schematic level and without parasitics. The figures of rows S1 to S4 are the second review's hand arithmetic from reading the plan, and nothing behind them was simulated. Rows R1 to R8 rest on runs of ours, which their text names.
 
 Serious findings
 ----------------
@@ -23,12 +23,13 @@ Serious findings
      - serious
      - VCN holds the units' drain at least 0.35 V above their Vdsat at every corner and code, and the reference unit sits under a replica cascode so that it sees the units' Vds.
      - The full_scale and inl rows of code_sweep in both directions at tt, ss_cold and ff_hot, and the sizing study run at the array's real drain voltage.
-     - The sizing study ran at the units' 0.90 V drain in .ci/run of issue 3 (doc/unit_sizing.rst). The chosen unit, one finger of 1 um by 2 um, keeps 0.471 V, 0.542 V and 0.414 V above Vdsat at tt, ss_cold and ff_hot. The code_sweep rows are not run yet, because the channel is not built.   * - F2
+     - The sizing study ran at the units' 0.90 V drain in .ci/run of issue 3 (doc/unit_sizing.rst). On the channel's schematic (local signoff run of issue 4, doc/stim_channel.rst) full scale read 247.63 to 247.88 uA in both directions at the three corners, the units' drains sat 0.32 to 0.45 V above Vdsat in a first operating-point check, and INL read at most 0.047 LSB sinking and 0.057 LSB sourcing. No layout yet, so the extracted rows are open.
+   * - F2
      - Sinking at 0 Ohm put 4.2 V across a single sink cascode, whose bulk current of 4.2 uA at tt to 6.3 uA at ff_hot reached the ELEC pin. The load change came to 2.69% at ff_hot against the 2% row, and a longer cascode did not help.
      - serious
      - An upper NMOS cascode with its gate at VCN2, near 3 V, takes the excess voltage and sits in triode at 10 kOhm.
      - The load_sink row at ff_hot, with the bench printing the bulk current of the output devices.
-     - not run yet, the channel is not built
+     - On the schematic the load_sink row read 0.070% at ff_hot and the bench printed 0.17 uA of bulk current in the sink output devices (local signoff run of issue 4). The source side had the same fault: the PMOS output cascode's bulk current moved the source current by 3.5% to 6.6%, and an upper PMOS cascode mended it (row R5). No layout yet.
    * - F3
      - With the sink cascode shorted, the steering switches took over as cascodes and the load change stayed at 0.4% to 1.2%, so load_sink could never catch the fault.
      - serious
@@ -40,7 +41,8 @@ Serious findings
      - serious
      - Each side of the PMOS mirror has at least 200 um2 of gate with L of 2 um or more, drawn as separate instances.
      - The prim_mirror_p test cell of signoff/primitives.toml, drawn at that size, with its rows mirror_p_ratio and mirror_p_rout at tt, ss_cold and ff_hot after RC extraction. The pair sigma is part of the sizing study of issue 3, and the charge follows in charge_balance_mc.
-     - prim_mirror_p, now 16 fingers of 10 um at L = 3 um a side (480 um2) as the sizing study chose (row R3), met both rows at all three corners after RC extraction in the signoff run of issue 3. The study's mirror-pair Monte Carlo gave a sigma of 0.332% over 200 pairs at 248 uA, against its limit of 0.449%. charge_balance_mc is not run yet, because the channel is not built.   * - F5
+     - prim_mirror_p, now 16 fingers of 10 um at L = 3 um a side (480 um2) as the sizing study chose (row R3), met both rows at all three corners after RC extraction in the signoff run of issue 3. The study's mirror-pair Monte Carlo gave a sigma of 0.332% over 200 pairs at 248 uA, against its limit of 0.449%. charge_balance_mc is not run yet, because the channel is not built.
+   * - F5
      - Planting every fault on a copy of the whole channel needs 18 to 20 minutes against the 10 allotted, which brings CI to 65 to 67 minutes against its 60.
      - serious
      - ring_metal_cut is planted on the ring test cell of the primitives, the placement faults are command faults without a sign-off pass, and the step times are measured on 2 cores once the channel is signed off, keeping 10 minutes of margin by count.
@@ -51,13 +53,13 @@ Serious findings
      - serious
      - Each shifter gets weak always-on devices of about 100 nA that pull it to the state in which its switch is open. The powerup bench loads 10 kOhm, starts every shifter in the stimulating state and adds the VDDL loss case.
      - The powerup row at tt, ss_cold and ff_hot.
-     - not run yet, the channel is not built
+     - The shifters are ratioed stages without a latch instead (row R6), so they have no state without VDDL. The powerup bench, one channel loaded by 10 kOhm from the stimulating state, read 0.0069 uA at ELEC at tt and ss_cold (local signoff run of issue 4) and 0.0067 uA at ff_hot (scratch run). No layout yet.
    * - F7
      - The dlxtp_1 latch has no reset and wakes in a state set by mismatch, so about one channel in four would stimulate once VDDH is up.
      - serious
      - dlrtp_1 latches cleared by the new RESET_B port, and a power-up case with VDDL first, RESET_B low and the latch forced to STIM_EN high at code 31.
      - The powerup row.
-     - not run yet, the channel is not built
+     - The power-up case with VDDL first and RESET_B low runs in the powerup bench, inside the figures of row F6. No layout yet.
    * - F8
      - The locked pending list had no row for the primitives, so a primitive row that failed could not be listed and CI would stay red.
      - serious
@@ -83,17 +85,19 @@ Minor findings
      - minor
      - The generators draw and netlist every unit and every mirror device as its own instance, one for each finger.
      - tests/test_mirror_geometry.py compares the emitted netlist's device count, W and L with the gates measured in the built GDS of both test mirrors. The sizing study of issue 3 measures m=2 against two instances.
-     - tests/test_mirror_geometry.py ran and passed in .ci/run of issue 2. The sizing study of issue 3 measured the m=2 instance at a sigma_u of 2.66% against 1.94% for two instances, 1.37 times, where sqrt(2) is expected (doc/unit_sizing.rst).   * - M2
+     - tests/test_mirror_geometry.py ran and passed in .ci/run of issue 2. The sizing study of issue 3 measured the m=2 instance at a sigma_u of 2.66% against 1.94% for two instances, 1.37 times, where sqrt(2) is expected (doc/unit_sizing.rst).
+   * - M2
      - A first scratch survey of unit pairs showed a few sizes with ten times the spread of their neighbours, and a second run of the same sizes did not repeat it.
      - minor
      - The sizing study counts a run that fails or prints no value as an error of the study, never as a sample.
      - A sizing test fed a garbled run.
-     - tests/test_sizing.py feeds the study's parser a truncated output, a NaN, a missing value and an ngspice error line, and each fails the study. It ran and passed in .ci/run of issue 3.   * - M3
+     - tests/test_sizing.py feeds the study's parser a truncated output, a NaN, a missing value and an ngspice error line, and each fails the study. It ran and passed in .ci/run of issue 3.
+   * - M3
      - The standby estimate was about 40 times low. The kit's Liberty gives about 12 nA for each latch at ff and 100 C, so we expect 0.1 to 0.3 uA.
      - minor
      - The estimate is corrected, and the standby bench measures at the channel's pins and writes the latches through LE in a transient.
      - The standby row.
-     - not run yet, the channel is not built
+     - The standby row read 0.00087, 0.00046 and 0.021 uA at tt, ss_cold and ff_hot on the schematic (local signoff run of issue 4). No layout yet.
    * - M4
      - A 9 Ohm strap shared by the NMOS REF return and the unit array moves the source-phase current by 0.5%.
      - minor
@@ -117,7 +121,8 @@ Minor findings
      - minor
      - The core is odd by odd with bit 0 on the centre slot, and the tolerance is one database unit.
      - The bit4_linear fault and a placement test with a bit one step off.
-     - Both ran in .ci/run of issue 3. tests/test_placement.py passes a bit one database unit off and fails one just past it, and the bit4_linear fault of signoff/primitives.toml is caught by the placement check.   * - M8
+     - Both ran in .ci/run of issue 3. tests/test_placement.py passes a bit one database unit off and fails one just past it, and the bit4_linear fault of signoff/primitives.toml is caught by the placement check.
+   * - M8
      - Removing one via of a via array leaves LVS clean, so such a fault tests nothing.
      - minor
      - sink_via_open removes the only via, or the whole via array, at one point of the sink path.
@@ -128,13 +133,13 @@ Minor findings
      - minor
      - The decode is break-before-make, and the settling bench prints the peak VDDH current of a reversal. Row S3 extends this case.
      - The reversal stretch row.
-     - not run yet, the channel is not built
+     - The settling bench reverses both ways. The reversal stretch row read 2,273 to 4,504 uA on the schematic, over its 500 uA as expected, and the return switches' series current stayed under 0.0015 uA (row S3).
    * - M10
      - A settling figure of 0 us would pass when the code step never latches.
      - minor
      - The figure is taken against the full-scale window, and the measurement fails when the current never reaches it.
      - A settling test with a step that does not latch.
-     - not run yet, the settling bench is not written
+     - The settling bench voids its run when a step never reaches the full-scale window, and tests/test_transient_benches.py holds a sink that never moves to that, on a stand-in channel.
    * - M11
      - The D, GATE and Q pins of the hd latch are on li1 only, which a router on met1 and met2 cannot reach directly.
      - minor
@@ -180,7 +185,7 @@ None of the parts behind these cases is built yet, so each row carries the rule 
      - second review
      - The bench reverses both ways at every corner, and an own check fails if the two return switches ever conduct together. We expect the reversal stretch row to stay unmet by this arithmetic, because the mirror input branch carries the full DAC current, and we record it as out of reach unless the mirror input current is reduced.
      - The row return_overlap of signoff/stim_channel.toml, from the settling bench reversing both ways, and the reversal stretch row.
-     - not built yet, listed in signoff/pending
+     - On the schematic return_overlap read at most 0.0015 uA at the three corners (local signoff run of issue 4), after the return switches' break-before-make was made to sense the switches themselves (row R7). Before that it read 509 to 1,793 uA. No layout yet.
    * - S4
      - The placement check asks only for one closed ring of the device's own type, so an electrode device with only its inner ring passes. The upper sink cascode without its outer ring keeps DRC and LVS clean, and no simulation models the substrate current that the tissue can inject.
      - second review
@@ -225,6 +230,30 @@ Found in our own runs
      - The placement check reads every cell of signoff/primitives.toml and fails on any thick-oxide device without a closed tap ring and a closed met1 ring of its type round it.
      - The ring_gap fault of signoff/primitives.toml, whose patch leaves a 1 um gap in one side of every ring.
      - caught by the placement check in .ci/run of issue 3
+   * - R5
+     - In the first channel schematic the PMOS mirror's output cascode carried 4.9 V when sourcing into 0 Ohm, and its bulk current moved the source current by 4.93%, 3.50% and 6.57% at tt, ss_cold and ff_hot in load_sweep (scratch signoff sim runs of issue 4). The mirror devices also sat in triode, at 0.33 V against a Vdsat of 0.39 to 0.53 V.
+     - serious
+     - An upper PMOS cascode with its gate at VCN takes the excess voltage, and the VCP diode is longer (L = 4 um), which gives the mirror devices more voltage.
+     - The load_source row on the schematic.
+     - 0.017%, 0.032% and 0.0092% at tt, ss_cold and ff_hot (local signoff run of issue 4)
+   * - R6
+     - A weak always-on device of about 100 nA on a cross-coupled level shifter needs an L of several millimetres at a gate voltage of VDDH (square-law estimate), or a bias that draws current in standby.
+     - serious
+     - Each shifter is a ratioed stage without a latch. Its input at VDDL pulls against a weak PMOS load, so without VDDL the switch is open. The load draws 4.2 to 4.5 uA while its switch is on, and 0.03 to 1.2 nA off (ngspice check of one shifter).
+     - The powerup and standby rows.
+     - met on the schematic (row F6 and M3)
+   * - R7
+     - The first break-before-make of the return switches sensed each gate with an inverter at mid-supply. The NMOS return turned on while the PMOS return still conducted, and return_overlap read 509 to 1,793 uA (scratch signoff sim runs of issue 4).
+     - serious
+     - Each sense is a replica of its switch at twice the width against a weak load, so it reports the switch on until the switch carries about a microamp, and strong drivers hold each gate against the coupling of REF's swing.
+     - The return_overlap row.
+     - at most 0.0015 uA on the schematic (row S3)
+   * - R8
+     - In 3 of 40 mismatch samples of the biphasic bench the channel gave no pulse. In sample 12 the STIM_EN latch, a sky130_fd_sc_hd__dlrtp_1, took its 1 while LE was high and fell back to 0 when LE fell, with D held, also with a time step of 20 ns (local runs of issue 4).
+     - serious
+     - not found yet
+     - The charge_balance_mc row.
+     - missed on the schematic, -53.6% at mean plus 3 sigma, listed in signoff/pending
 
 How a row closes
 ----------------

@@ -18,6 +18,7 @@ class CascodedMirror:
     mirror: UnitDevice
     cascode: UnitDevice
     ratio: int = 1
+    split_cascode: bool = False
     kit: str = tech.KIT
 
     @property
@@ -37,7 +38,8 @@ def check(params):
 
 
 def cascoded_mirror(params, name):
-    """A low-voltage cascoded mirror, IN OUT CASC and the rail, inside its guard ring."""
+    """A low-voltage cascoded mirror, IN OUT CASC and the rail, inside its guard ring. With the cascode
+    gates split, the output cascode's gate is the port CASCOUT, so that it can be switched."""
     check(params)
     layout = new_layout()
     top = layout.create_cell(name)
@@ -90,7 +92,10 @@ def cascoded_mirror(params, name):
 
     # CASC JOIN
     casc_in, casc_out = pin("M3", "G"), pin("M4", "G")
-    casc_bar = draw.rect("met1", casc_in.left, casc_in.bottom, casc_out.right, casc_in.top)
+    if params.split_cascode:
+        casc_bar = casc_in
+    else:
+        casc_bar = draw.rect("met1", casc_in.left, casc_in.bottom, casc_out.right, casc_in.top)
 
     # IN RISER
     # The input cascode's drain reaches the gate join through met2 in the middle of the gap.
@@ -119,13 +124,16 @@ def cascoded_mirror(params, name):
 
     # PORTS
     ring_metal = db.Box(outer.left, outer.bottom, outer.right, inner.bottom)
-    generated = Generated(name, layout, top, ["IN", "OUT", "CASC", rail])
+    cascodes = ["CASC", "CASCOUT"] if params.split_cascode else ["CASC"]
+    generated = Generated(name, layout, top, ["IN", "OUT"] + cascodes + [rail])
     generated.pins = [
         Pin("IN", "met1", in_bar),
         Pin("OUT", "met1", pin("M4", "D")),
         Pin("CASC", "met1", casc_bar),
         Pin(rail, "met1", ring_metal),
     ]
+    if params.split_cascode:
+        generated.pins.append(Pin("CASCOUT", "met1", casc_out))
     for item in generated.pins:
         draw.port("met1", item.net, port_box(item, middle, half))
 
@@ -134,7 +142,7 @@ def cascoded_mirror(params, name):
         "M1": {"D": "X1", "G": "IN", "S": rail},
         "M2": {"D": "X2", "G": "IN", "S": rail},
         "M3": {"D": "IN", "G": "CASC", "S": "X1"},
-        "M4": {"D": "OUT", "G": "CASC", "S": "X2"},
+        "M4": {"D": "OUT", "G": cascodes[-1], "S": "X2"},
     }
     for role, (device, _, _) in placed.items():
         for item in device.instances:
@@ -148,6 +156,6 @@ def cascoded_mirror(params, name):
 def port_box(item, middle, half):
     """Label the joins beside the IN riser, so that a label never lands on a via."""
     box = item.box
-    if item.net in ("IN", "CASC"):
+    if item.net == "IN" or item.net == "CASC" and item.box.width() > 2 * LANDING:
         return db.Box(box.left, box.bottom, min(box.right, middle - half - 10), box.top)
     return box

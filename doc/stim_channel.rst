@@ -1,0 +1,166 @@
+Channel schematic
+=================
+
+spice/stim_channel.spice is the channel's schematic, a SPICE netlist kept as source rather than generated, after the plan in the architecture (The channel, Circuit). It instances the unit-source array (prim_cc_array) and the PMOS mirror (prim_mirror_p) from the generators' netlists in build/spice/, the kit's sky130_fd_sc_hd latches and gates, and thick-oxide devices of the kit. Every row of the specification is measured on it before any layout exists.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - Function
+   * - VDDH, VDDL, VSS
+     - supply
+     - 5 V stimulation supply, 1.8 V logic supply, the one ground
+   * - IBIAS
+     - VDDH
+     - 8 uA reference current into the channel
+   * - AMPL0 to AMPL4, STIM_EN, CH_PUSH, BALEN
+     - VDDL
+     - latched control bits
+   * - LE, RESET_B
+     - VDDL
+     - latch enable (transparent while high) and latch clear (while low)
+   * - ELEC, REF
+     - VDDH
+     - electrode and reference electrode
+
+Normal operation
+----------------
+
+The eight control bits pass dlrtp_1 latches that LE opens and RESET_B clears. hd gates at VDDL decode them. ACT is STIM_EN and not BALEN, the sink request is ACT and not CH_PUSH, and the source request is ACT and CH_PUSH. Each amplitude bit reaches its level shifter only while ACT is high, so that no shifter conducts in standby.
+
+IBIAS enters through a series switch into the reference unit of prim_cc_array under a replica cascode (4 um at L = 1 um, 1/31 of the output cascode). The top of that stack is VBN, the gate of all 31 units. Unit-size sinks on VBN feed a PMOS diode, whose copies set VCN (a diode of 1 um at L = 8 um) and VCN2 (two stacked diodes of 1 um at L = 3 um). A second unit-size sink feeds the PMOS diode (1 um at L = 4 um) that sets VCP.
+
+Each bit's drain goes to a steering pair scaled with its weight (1 um at L = 0.5 um a unit). A bit that is on joins the cascode source CS, and a bit that is off joins DUMP, which a dummy cascode at VCN holds near CS. The sink cascode and the mirror-input cascode (124 um at L = 1 um each) share CS, and their gates switch between VCN and VSS. The upper sink cascode (62 um at L = 1 um) at VCN2 sits between the sink cascode and ELEC. The mirror-input cascode feeds prim_mirror_p, whose output cascode gate switches between VCP and VDDH. An upper PMOS cascode (100 um at L = 1 um) with its gate at VCN sits between the mirror's output and ELEC.
+
+The REF return switches are a PMOS of 60 um and an NMOS of 20 um, both at L = 0.5 um. The balance switch is a transmission gate between ELEC and REF.
+
+Changes from the plan
+---------------------
+
+- The level shifters have no latch. Each is a ratioed stage, an NMOS of 4 um driven at VDDL against a PMOS load of 0.42 um at L = 20 um, followed by two 5 V inverters. With VDDL missing or lost the input is low and the load holds the switch open, so the shifter has a default state without the weak always-on devices of the plan. By a square-law estimate with the units' transconductance, a weak device of about 100 nA with its gate at VDDH needs an L of several millimetres, and any bias that makes it shorter draws current in standby. The load draws 4.2 to 4.5 uA, and only while its switch is on. Off, the shifter draws 0.03 to 1.2 nA (a plain ngspice check of one shifter at tt, ss_cold and ff_hot).
+- The REF return switches are break-before-make by feedback. The NMOS return's gate rises only once the PMOS return's gate is high, and the PMOS return's gate falls only once the NMOS return's gate is low, whatever the delays of the shifters.
+- The two output paths are not break-before-make. An overlap during a reversal can only share the DAC current between them, and the settling bench's reversal figures show its effect.
+- An upper PMOS cascode at VCN sits between the mirror and ELEC, as the upper NMOS cascode does on the sink side. Without it the mirror's output cascode carried 4.9 V at 0 Ohm, and its bulk current moved the source current by 3.5% to 6.6% in load_sweep against the 2% row.
+- VCN2 comes from two diodes at L = 3 um rather than L = 1 um, which gave 2.7 V at tt. The upper sink cascode then carries less voltage at low codes, and its bulk current fell from 2.55 uA to 0.17 uA at ff_hot.
+- The output cascodes are 124 um wide, twice the first choice, so that their Vgs moves less with code. The systematic INL fell from 0.07 to 0.05 LSB sinking and from 0.08 to 0.06 LSB sourcing.
+- The PMOS mirror generator gained separate ports for the two cascode gates (CASC, CASCOUT), so that the channel can switch the output cascode alone. The mirror_p bench ties them together.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+   * - code_sweep
+     - DC, LE high, codes 0 to 31 by one DC sweep in each direction into 10 kOhm between ELEC and REF
+   * - load_sweep
+     - DC, code 31, 0 to 10 kOhm in 1 kOhm steps in each direction, with the bulk current of the sink output devices
+   * - biphasic
+     - transient, code 31, 100 us cathodic, 20 us with STIM_EN low, 100 us anodic, into 10 kOhm and 100 nF
+   * - settling
+     - transient, code 0 to 31 in each direction, then a CH_PUSH reversal each way at code 31
+   * - standby
+     - transient, code 31 and STIM_EN written, then STIM_EN low, currents at the channel's own pins
+   * - powerup
+     - transient, VDDH ramped alone, VDDL first with RESET_B low, and VDDL lost during a pulse, from the stimulating state
+
+Every bench draws IBIAS from a cascoded pfet_g5v0d10v5 mirror, prints the IBIAS pin current, and writes its raw currents to its run folder. benches/measure.py, run after code_sweep and biphasic, recomputes full scale, DNL, INL and net charge from those files.
+
+We read the settling load as 10 kOhm from ELEC to REF, as in the other benches, with the 10 pF from the electrode to ground. With the resistor to ground too, the sink has nothing to pull against, and the measurement voids the run, as it must when a step never reaches the full-scale window.
+
+The powerup bench simulates one channel. The cases with one pin loaded alone, which the project's row powerup_pins asks for, took 25 minutes at ff_hot with four more channels, and are left for a shorter bench.
+
+Results on the schematic
+------------------------
+
+These figures come from a local ``signoff run signoff/stim_channel.toml`` of issue 4 on the schematic, with 40 mismatch samples at tt. The settling figures come from later scratch ``signoff sim`` runs with the ammeter at the ELEC pin, and the powerup figures from a scratch run at ff_hot with the one-channel bench. The channel has no layout, so every row is open after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - full_scale_sink (uA)
+     - 235.6 to 260.4
+     - 247.78
+     - 247.82
+     - 247.77
+   * - full_scale_source (uA)
+     - 235.6 to 260.4
+     - 247.76
+     - 247.63
+     - 247.88
+   * - dnl_sink (LSB)
+     - at most 0.5
+     - 0.0097
+     - 0.0097
+     - 0.0099
+   * - dnl_source (LSB)
+     - at most 0.5
+     - 0.0137
+     - 0.0108
+     - 0.0230
+   * - inl_sink (LSB)
+     - at most 0.5
+     - 0.0455
+     - 0.0468
+     - 0.0447
+   * - inl_source (LSB)
+     - at most 0.5
+     - 0.0507
+     - 0.0569
+     - 0.0561
+   * - load_sink (%)
+     - at most 2
+     - 0.033
+     - 0.017
+     - 0.070
+   * - load_source (%)
+     - at most 2
+     - 0.017
+     - 0.032
+     - 0.0092
+   * - charge_balance (%)
+     - -3 to 3
+     - -0.025
+     - -0.097
+     - 0.034
+   * - settling_sink (us)
+     - at most 2
+     - 0.052
+     - 0.051
+     - 0.053
+   * - settling_source (us)
+     - at most 2
+     - 0.024
+     - 0.024
+     - 0.025
+   * - standby (uA)
+     - at most 1
+     - 0.00087
+     - 0.00046
+     - 0.021
+   * - return_overlap (uA)
+     - at most 1
+     - 0.00002
+     - 0.00000001
+     - 0.0015
+   * - reversal, stretch (uA)
+     - at most 500
+     - 3,442
+     - 2,273
+     - 4,504
+
+The mismatch rows over 40 samples at tt read at most 0.242 LSB (dnl_sink), 0.240 LSB (dnl_source), 0.184 LSB (inl_sink at mean plus 3 sigma) and 0.215 LSB (inl_source). charge_balance_mc is missed: 3 of the 40 samples gave no pulse at all, and mean plus 3 sigma reads -53.6%. In sample 12 the STIM_EN latch took its 1 while LE was high and fell back to 0 when LE fell, with D held. The other 37 samples lay between -0.81% and 0.76%.
+
+The powerup bench at ff_hot read 0.0067 uA at ELEC and 0.50 uA at VDDH, against the rows' 1 uA and 10 uA.

@@ -1,0 +1,224 @@
+import math
+import re
+from dataclasses import dataclass
+from itertools import pairwise
+from pathlib import Path
+
+# RAW FILES
+# The channel benches write these with ngspice wrdata after "set wr_singlescale" and "set wr_vecnames":
+# one header line of column names, then one row of numbers for each point.
+
+CODES = 32
+CODE_SWEEP = "code_sweep.txt"
+BIPHASIC = "biphasic.txt"
+SWEEP_COLUMNS = ("code", "i_sink", "i_source")
+PULSE_COLUMNS = ("time", "i_elec")
+FILES = (CODE_SWEEP, BIPHASIC)
+DIRECTIONS = ("sink", "source")
+
+# Accept a code within this of its integer, because the scale of a DC sweep may carry rounding.
+CODE_TOLERANCE = 1e-6
+
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?", re.IGNORECASE)
+
+
+class MeasureError(ValueError):
+    """A raw file that is missing, empty or garbled, or figures that cannot be computed from it."""
+
+
+# READER
+
+def number(field, column, line, name):
+    """One plain decimal number of a wrdata row, or MeasureError naming the file, line and column."""
+    if NUMBER.fullmatch(field):
+        return float(field)
+    try:
+        value = float(field)
+    except ValueError:
+        value = None
+    if value is not None and not math.isfinite(value):
+        raise MeasureError(f"{name} line {line}: {column} is {field}, a value that is not finite")
+    raise MeasureError(f"{name} line {line}: cannot parse {field!r} in column {column}")
+
+
+def read_table(path, columns, rows=None):
+    """The columns of one wrdata file as lists, in the order given, or MeasureError naming the first problem."""
+    path = Path(path)
+    name = path.name
+    if not path.is_file():
+        raise MeasureError(f"{name} is missing from {path.parent}")
+    lines = [(index, line) for index, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{name} is empty")
+
+    # Header
+    header = lines[0][1].split()
+    missing = [column for column in columns if column not in header]
+    extra = [column for column in header if column not in columns]
+    if missing:
+        raise MeasureError(f"{name} has no column {', '.join(missing)} (header: {' '.join(header)})")
+    if extra:
+        raise MeasureError(f"{name} has the extra column {', '.join(extra)} (header: {' '.join(header)})")
+    if header != list(columns):
+        raise MeasureError(f"{name} has the columns {' '.join(header)}, expected {' '.join(columns)} in that order")
+
+    # Rows
+    table = {column: [] for column in columns}
+    for line, text in lines[1:]:
+        fields = text.split()
+        if len(fields) != len(columns):
+            raise MeasureError(f"{name} line {line}: {len(fields)} numbers for {len(columns)} columns")
+        for column, field in zip(columns, fields):
+            table[column].append(number(field, column, line, name))
+    count = len(lines) - 1
+    if rows is not None and count != rows:
+        raise MeasureError(f"{name} has {count} rows, expected {rows}")
+    if count == 0:
+        raise MeasureError(f"{name} has no rows below its header")
+    if count == 1:
+        raise MeasureError(f"{name} has one row, too few to integrate")
+    return table
+
+
+def check_codes(codes, name=CODE_SWEEP):
+    for expected, code in enumerate(codes):
+        if abs(code - expected) > CODE_TOLERANCE:
+            raise MeasureError(f"{name}: codes are not 0 to {len(codes) - 1} in order, row {expected + 1} "
+                               f"reads {code:.9g} where code {expected} belongs")
+
+
+def check_time(times, name=BIPHASIC):
+    for row, (earlier, later) in enumerate(pairwise(times), start=2):
+        if later <= earlier:
+            raise MeasureError(f"{name}: time is not increasing, row {row} reads {later:g} s after {earlier:g} s")
+
+
+# TRANSFER
+# Endpoint arithmetic: one LSB is (I(last) - I(0)) / last, DNL(k) = (I(k) - I(k-1)) / LSB - 1 for
+# k >= 1, and INL(k) = (I(k) - I(0)) / LSB - k against the line through the first and last code.
+
+@dataclass(frozen=True)
+class Transfer:
+    full_scale: float
+    lsb: float
+    dnl: dict
+    inl: dict
+
+    @property
+    def worst_dnl(self):
+        return worst(self.dnl)
+
+    @property
+    def worst_inl(self):
+        return worst(self.inl)
+
+
+def worst(errors):
+    """The largest |error| and its code, the lowest code on a tie."""
+    code = max(errors, key=lambda key: (abs(errors[key]), -key))
+    return abs(errors[code]), code
+
+
+def transfer(currents, direction="current"):
+    """Full scale, LSB, DNL and INL of currents at codes 0, 1, 2 and on, each current a positive magnitude."""
+    last = len(currents) - 1
+    if last < 1:
+        raise MeasureError(f"{direction}: {len(currents)} codes, too few for an LSB")
+    lsb = (currents[last] - currents[0]) / last
+    if not lsb > 0:
+        raise MeasureError(f"{direction}: LSB of {lsb:g} A is not positive, I({last}) is {currents[last]:g} A "
+                           f"and I(0) is {currents[0]:g} A")
+    dnl = {code: (currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, last + 1)}
+    inl = {code: (currents[code] - currents[0]) / lsb - code for code in range(last + 1)}
+    return Transfer(currents[last], lsb, dnl, inl)
+
+
+# CHARGE
+# The trapezoid rule over the whole record. A trapezoid whose ends have opposite signs is split where the
+# straight line between them crosses zero, so that each part counts towards its own phase.
+
+def charges(times, currents):
+    """The cathodic (negative) and anodic (positive) charge of a current record, in C."""
+    cathodic = anodic = 0.0
+    for (start, first), (end, second) in pairwise(zip(times, currents)):
+        step = end - start
+        if first * second < 0:
+            crossing = step * first / (first - second)
+            parts = (first * crossing / 2, second * (step - crossing) / 2)
+        else:
+            parts = ((first + second) * step / 2,)
+        for part in parts:
+            if part < 0:
+                cathodic += part
+            else:
+                anodic += part
+    return cathodic, anodic
+
+
+def net_charge(cathodic, anodic):
+    """(Q_anodic + Q_cathodic) / |Q_cathodic| in percent, sign kept."""
+    if not cathodic < 0:
+        raise MeasureError("the record holds no cathodic charge")
+    return (anodic + cathodic) / abs(cathodic) * 100
+
+
+# FIGURES
+
+def sweep_figures(path):
+    table = read_table(path, SWEEP_COLUMNS, rows=CODES)
+    check_codes(table["code"], Path(path).name)
+    figures = {}
+    for direction in DIRECTIONS:
+        result = transfer(table[f"i_{direction}"], direction)
+        dnl, dnl_code = result.worst_dnl
+        inl, inl_code = result.worst_inl
+        figures[f"meas_full_scale_{direction}_ua"] = result.full_scale * 1e6
+        figures[f"meas_dnl_{direction}_lsb"] = dnl
+        figures[f"meas_dnl_{direction}_code"] = dnl_code
+        figures[f"meas_inl_{direction}_lsb"] = inl
+        figures[f"meas_inl_{direction}_code"] = inl_code
+    return figures
+
+
+def pulse_figures(path):
+    table = read_table(path, PULSE_COLUMNS)
+    check_time(table["time"], Path(path).name)
+    cathodic, anodic = charges(table["time"], table["i_elec"])
+    return {"meas_net_charge_pct": net_charge(cathodic, anodic),
+            "meas_phase_charge_nc": abs(cathodic) * 1e9}
+
+
+READERS = {CODE_SWEEP: sweep_figures, BIPHASIC: pulse_figures}
+
+
+def folder_figures(folder, required=()):
+    """The figures of every raw file in a run folder, or MeasureError when one is missing or garbled.
+
+    A file named in required must be there. Without required, the folder must hold at least one of FILES.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"run folder {folder} is missing")
+    unknown = [name for name in required if name not in READERS]
+    if unknown:
+        raise MeasureError(f"no measurement for {', '.join(unknown)}, only for {' and '.join(FILES)}")
+    for name in required:
+        if not (folder / name).exists():
+            raise MeasureError(f"{name} is missing from {folder}")
+    found = [name for name in FILES if (folder / name).exists()]
+    if not found:
+        raise MeasureError(f"neither {' nor '.join(FILES)} is in {folder}")
+
+    figures = {}
+    for name in found:
+        figures.update(READERS[name](folder / name))
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} comes out as {value}, a figure that is not finite")
+    return figures
+
+
+def format_figure(name, value):
+    if name.endswith("_code"):
+        return f"{name} = {value:d}"
+    return f"{name} = {value:.9g}"

@@ -1,0 +1,213 @@
+* stim_channel, the biphasic current-stimulator channel
+.include "build/spice/prim_cc_array.spice"
+.include "build/spice/prim_mirror_p.spice"
+
+* THICK-OXIDE CELLS
+* Logic and switch drivers of the VDDH domain.
+
+.subckt hv_inv A Y VDDH VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+.ends hv_inv
+
+.subckt hv_nand2 A B Y VDDH VSS
+XNA Y A MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XNB MID B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XPA Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+XPB Y B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+.ends hv_nand2
+
+.subckt hv_nor2 A B Y VDDH VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XNB Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XPA MID A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+XPB Y B MID VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+.ends hv_nor2
+
+.subckt hv_driver A Y VDDH VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+XP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+.ends hv_driver
+
+* RETURN SWITCH SENSES
+* Each sense is a replica of its return switch at twice the width, ratioed against a weak load of
+* two long devices in series, so that it reports the switch on until the switch itself carries
+* about a microamp.
+* An inverter at mid-supply would report a PMOS return off while it still conducts milliamps.
+
+.subckt pmos_on_sense G Y VDDH VSS
+XSENSE N G VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5
+XLOAD1 N VDDH MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+XLOAD2 MID VDDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+XB1 N NB VDDH VSS hv_inv
+XB2 NB Y VDDH VSS hv_inv
+.ends pmos_on_sense
+
+.subckt nmos_off_sense G Y VDDH VSS
+XSENSE N G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5
+XLOAD1 N VSS MID VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLOAD2 MID VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XB1 N NB VDDH VSS hv_inv
+XB2 NB Y VDDH VSS hv_inv
+.ends nmos_off_sense
+
+* LEVEL SHIFTER
+* A ratioed stage with no latch: IN at VDDL pulls N low against a weak PMOS load, so OUT follows IN.
+* With VDDL missing or lost, IN is low and the load holds every switch open. The load draws current
+* only while its switch is on.
+
+.subckt level_shifter IN OUT OUTB VDDH VSS
+XPULL N IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XLOAD N VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XOUT N OUT VDDH VSS hv_inv
+XOUTB OUT OUTB VDDH VSS hv_inv
+.ends level_shifter
+
+* CHANNEL
+
+.subckt stim_channel VDDH VDDL VSS IBIAS AMPL0 AMPL1 AMPL2 AMPL3 AMPL4 STIM_EN CH_PUSH BALEN LE RESET_B
++ ELEC REF
+
+* LATCHES
+XLA0 AMPL0 LE RESET_B VSS VSS VDDL VDDL A0 sky130_fd_sc_hd__dlrtp_1
+XLA1 AMPL1 LE RESET_B VSS VSS VDDL VDDL A1 sky130_fd_sc_hd__dlrtp_1
+XLA2 AMPL2 LE RESET_B VSS VSS VDDL VDDL A2 sky130_fd_sc_hd__dlrtp_1
+XLA3 AMPL3 LE RESET_B VSS VSS VDDL VDDL A3 sky130_fd_sc_hd__dlrtp_1
+XLA4 AMPL4 LE RESET_B VSS VSS VDDL VDDL A4 sky130_fd_sc_hd__dlrtp_1
+XLEN STIM_EN LE RESET_B VSS VSS VDDL VDDL EN sky130_fd_sc_hd__dlrtp_1
+XLPU CH_PUSH LE RESET_B VSS VSS VDDL VDDL PUSH sky130_fd_sc_hd__dlrtp_1
+XLBA BALEN LE RESET_B VSS VSS VDDL VDDL BAL sky130_fd_sc_hd__dlrtp_1
+
+* DECODE
+* BALEN wins over STIM_EN, and the amplitude bits reach their shifters only while the channel is
+* active, so that no shifter draws current in standby.
+XACT BAL EN VSS VSS VDDL VDDL ACT sky130_fd_sc_hd__and2b_1
+XSNK PUSH ACT VSS VSS VDDL VDDL SINK_REQ sky130_fd_sc_hd__and2b_1
+XSRC ACT PUSH VSS VSS VDDL VDDL SRC_REQ sky130_fd_sc_hd__and2_1
+XGA0 A0 ACT VSS VSS VDDL VDDL A0_REQ sky130_fd_sc_hd__and2_1
+XGA1 A1 ACT VSS VSS VDDL VDDL A1_REQ sky130_fd_sc_hd__and2_1
+XGA2 A2 ACT VSS VSS VDDL VDDL A2_REQ sky130_fd_sc_hd__and2_1
+XGA3 A3 ACT VSS VSS VDDL VDDL A3_REQ sky130_fd_sc_hd__and2_1
+XGA4 A4 ACT VSS VSS VDDL VDDL A4_REQ sky130_fd_sc_hd__and2_1
+
+.subckt hv_driver A Y VDDH VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+XP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+.ends hv_driver
+
+* RETURN SWITCH SENSES
+* Each sense is a replica of its return switch at twice the width, ratioed against a weak load of
+* two long devices in series, so that it reports the switch on until the switch itself carries
+* about a microamp.
+* An inverter at mid-supply would report a PMOS return off while it still conducts milliamps.
+
+.subckt pmos_on_sense G Y VDDH VSS
+XSENSE N G VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5
+XLOAD1 N VDDH MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+XLOAD2 MID VDDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
+XB1 N NB VDDH VSS hv_inv
+XB2 NB Y VDDH VSS hv_inv
+.ends pmos_on_sense
+
+.subckt nmos_off_sense G Y VDDH VSS
+XSENSE N G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5
+XLOAD1 N VSS MID VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XLOAD2 MID VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+XB1 N NB VDDH VSS hv_inv
+XB2 NB Y VDDH VSS hv_inv
+.ends nmos_off_sense
+
+* LEVEL SHIFTERS
+XLS0 A0_REQ S0 S0B VDDH VSS level_shifter
+XLS1 A1_REQ S1 S1B VDDH VSS level_shifter
+XLS2 A2_REQ S2 S2B VDDH VSS level_shifter
+XLS3 A3_REQ S3 S3B VDDH VSS level_shifter
+XLS4 A4_REQ S4 S4B VDDH VSS level_shifter
+XLSK SINK_REQ SINK SINKB VDDH VSS level_shifter
+XLSS SRC_REQ SRC SRCB VDDH VSS level_shifter
+XLSA ACT BIAS BIASB VDDH VSS level_shifter
+XLSB BAL BALH BALHB VDDH VSS level_shifter
+
+* BIAS
+* IBIAS feeds the reference unit under a replica cascode, 1/31 of the output cascode, so that the
+* reference sees the units' drain voltage at full scale. Unit-size sinks on VBN feed the PMOS diode
+* MPB, whose copies set VCN and VCN2. VCP comes from a PMOS diode.
+XSWI IBIAS BIAS VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XRC VBN VCN DREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
+XNB1 VPB VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
+XPB VPB VPB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XPV1 VCN VPB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XVCN VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
+XPV2 VCN2 VPB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XVC2A VCN2 VCN2 V2A VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3
+XVC2B V2A V2A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3
+XNB2 VCP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
+XVCP VCP VCP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+
+* BIAS OFF
+XOFN VBN BIASB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XOFC VCN BIASB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XOF2 VCN2 BIASB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XOFP VPB BIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XOFQ VCP BIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+
+* DAC CORE
+* VBN is the top of the reference stack, so the reference unit is diode-connected through its
+* replica cascode.
+XARRAY VBN D0 D1 D2 D3 D4 DREF VSS prim_cc_array
+
+* STEERING
+* A bit that is on goes to the cascode source CS, a bit that is off to DUMP, held by a dummy cascode.
+XSTON0 CS S0 D0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XSTOF0 DUMP S0B D0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XSTON1 CS S1 D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XSTOF1 DUMP S1B D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XSTON2 CS S2 D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XSTOF2 DUMP S2B D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XSTON3 CS S3 D3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
+XSTOF3 DUMP S3B D3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
+XSTON4 CS S4 D4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
+XSTOF4 DUMP S4B D4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
+XDC VDDH VCN DUMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=124 l=1
+
+* OUTPUT STAGE
+* The sink cascode and the mirror-input cascode share CS, and their gates switch between VCN and VSS.
+* The upper sink cascode at VCN2 takes the voltage when ELEC is high.
+XSC SK GSINK CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=124 l=1
+XUC ELEC VCN2 SK VSS sky130_fd_pr__nfet_g5v0d10v5 w=62 l=1
+XMC MIN GSRC CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=124 l=1
+XGK1 GSINK SINK VCN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XGK0 GSINK SINKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XGS1 GSRC SRC VCN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XGS0 GSRC SRCB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+
+* PMOS MIRROR
+* The output cascode's gate is VCP while sourcing and VDDH otherwise. The upper PMOS cascode at VCN
+* takes the voltage when ELEC is low, as the upper sink cascode does when ELEC is high. Without it
+* the output cascode carried 4.9 V at 0 Ohm, and its bulk current moved the source current by 6.6%
+* at ff_hot.
+XMIRROR MIN PO VCP GCASC VDDH prim_mirror_p
+XUP ELEC VCN PO VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1
+XGC1 GCASC SRCB VCP VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+XGC0 GCASC SRC VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+
+* RETURN SWITCHES
+* Break-before-make: the NMOS return turns on only once the PMOS return has stopped conducting, and
+* the PMOS return only once the NMOS return has. Strong drivers hold each gate against the coupling
+* of REF's swing through the other switch.
+XNOR SRCB HION NGI VDDH VSS hv_nor2
+XNGB NGI NGN VDDH VSS hv_inv
+XNGD NGN NG VDDH VSS hv_driver
+XLOF NG LOOFF VDDH VSS nmos_off_sense
+XNAND SINK LOOFF PGI VDDH VSS hv_nand2
+XPGB PGI PGN VDDH VSS hv_inv
+XPGD PGN PG VDDH VSS hv_driver
+XHION PG HION VDDH VSS pmos_on_sense
+XRH REF PG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5
+XRL REF NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5
+
+* BALANCE SWITCH
+XBN ELEC BALH REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+XBP ELEC BALHB REF VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+
+.ends stim_channel

@@ -29,7 +29,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 |---|---|
 | dogstim/ | the generators, the kit's layers and rule values (technology.py), and the build command |
 | cells/ | one file for each cell that is signed off, naming its generator and parameters |
-| benches/ | ngspice decks that signoff runs on the extracted netlists |
+| benches/ | ngspice decks that signoff runs on the extracted netlists, or on the schematic until a layout exists |
+| spice/ | the channel's schematic netlist, kept as source |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest unit tests |
 | doc/ | engineering notes, among them the review table (doc/design_review.rst) |
@@ -53,7 +54,7 @@ Each generator returns the drawn cell with its pins and the SPICE subcircuit mad
 |---|---|
 | signoff/primitives.toml | prim_nfet, prim_pfet (a unit device in its ring), prim_mirror_n, prim_mirror_p (1:1 cascoded mirrors at 248 uA), prim_mirror_edge (a 1:3 mirror of narrow fingers), prim_ring_p, prim_ring_n (the smallest device in each ring type), prim_cc_array (the 31 unit sources and the reference unit in common centroid), prim_elec_nfet, prim_elec_pfet (electrode devices with a second ring), prim_route (a five-transistor amplifier wired by the router) |
 | signoff/mim_array.toml | mim_array6 (the 6-bit test array of MIM units for the SAR of the next release, doc/mim_array.rst) |
-| signoff/stim_channel.toml | stim_channel, with no layout yet |
+| signoff/stim_channel.toml | stim_channel, the schematic netlist spice/stim_channel.spice and its six benches, with no layout yet (doc/stim_channel.rst) |
 
 ## Own checks and studies
 
@@ -61,6 +62,7 @@ Each generator returns the drawn cell with its pins and the SPICE subcircuit mad
 |---|---|---|
 | sizing study | dogstim/sizing.py | the unit source and PMOS mirror sizes from a Monte Carlo of the kit's mismatch models |
 | placement check | dogstim/placement.py | each bit's centroid in the built GDS of a transistor or MIM array, and a closed guard ring of the right type around every thick-oxide device |
+| channel measurement | benches/measure.py, dogstim/measure.py | full scale, DNL, INL and net charge recomputed from the raw currents that code_sweep and biphasic write, apart from the decks' own lines |
 | router bench | dogstim/router_bench.py | that a routable field of the channel's size, 60 nets of two to six pins, routes completely |
 | MIM hand calculation | dogstim/mim_model.py | the MIM bench's unit capacitance against the kit model's, from the kit's parameter file |
 
