@@ -76,7 +76,7 @@ Each row's sources share a met1 rail that runs into the ring on both sides. Abov
 Placement check
 ---------------
 
-Neither DRC nor LVS sees a bad pattern or a missing ring, so dogstim/placement.py reads every GDS listed in signoff/primitives.toml and judges both from the layout's own connectivity. It finds the units of each bit net through their diffusion and wiring, and fails unless each bit's centroid lies within one database unit of the centre of all thick-oxide gates. A bit of one unit off the centre slot must instead sit within one database unit of a slot next to the centre. The same check reads the MIM array of signoff/mim_array.toml (doc/mim_array.rst). It fails unless the reference unit (DREF) lies inside the outermost ring of slots. It also fails on any thick-oxide device that is not inside a closed guard ring of its type, with the tap and the met1 over it both closed. A device whose drain reaches a net labelled ELEC or REF must also have a second closed ring round the first. prim_elec_nfet and prim_elec_pfet exercise that rule, and so do the layouts that tests/test_placement.py draws.
+Neither DRC nor LVS sees a bad pattern or a missing ring, so dogstim/placement.py reads every GDS listed in signoff/primitives.toml and judges both from the layout's own connectivity. It finds the units of each bit net through their diffusion and wiring, and fails unless each bit's centroid lies within one database unit of the centre of all thick-oxide gates. A bit of one unit off the centre slot must instead sit within one database unit of a slot next to the centre. The same check reads the MIM array of signoff/mim_array.toml (doc/mim_array.rst). It fails if the reference unit (DREF) lies in the outermost ring of slots. It also fails on any thick-oxide device that is not inside a closed guard ring of its type, with the tap and the met1 over it both closed. A device whose drain reaches a net labelled ELEC or REF must also have a second closed ring of the other type round the first. prim_elec_nfet and prim_elec_pfet exercise that rule, and so do the layouts that tests/test_placement.py draws.
 
 Six planted faults in tests/faults/ check the checks. signoff/primitives.toml plants each in a copy of the project and rebuilds.
 

@@ -32,6 +32,7 @@ MARKERS = ["nsdm", "psdm", "nwell", "hvi"]
 ELECTRODES = ["ELEC", "REF"]
 TOLERANCE_DBU = 1
 OWN_RING = {"NMOS": "P+", "PMOS": "N+"}
+OTHER_RING = {"P+": "N+", "N+": "P+"}
 THICK_OXIDE = "thick-oxide"
 MIM = "MIM"
 
@@ -494,10 +495,14 @@ def check_rings(cell, electrodes, result):
             continue
         if device.electrode is None:
             continue
-        nested = any(outer is not ring and encloses(outer.hole, ring.tap) for ring in inner for outer in closed)
+
+        # Require the other type, because only that ring collects the carriers that an electrode pulled
+        # past a rail injects
+        other = OTHER_RING[own]
+        nested = any(outer.kind == other and encloses(outer.hole, ring.tap) for ring in inner for outer in closed)
         if not nested:
             result.findings.append(f"{device.kind} at {device.position()} on {device.electrode} has no second "
-                                   f"closed ring around its {own} guard ring")
+                                   f"closed {other} ring around its {own} guard ring")
 
 
 # CELLS

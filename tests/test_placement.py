@@ -337,9 +337,7 @@ def test_device_of_neither_type_fails(tmp_path):
 # ELECTRODE DEVICES
 
 @pytest.mark.parametrize("kind, rings, electrode", [
-    ("n", ("p", "p"), "ELEC"),
     ("n", ("p", "n"), "REF"),
-    ("p", ("n", "n"), "ELEC"),
     ("p", ("n", "p"), "REF"),
 ])
 def test_electrode_device_in_two_nested_rings_passes(tmp_path, kind, rings, electrode):
@@ -347,19 +345,21 @@ def test_electrode_device_in_two_nested_rings_passes(tmp_path, kind, rings, elec
 
 
 @pytest.mark.parametrize("kind, rings, electrode, expected", [
-    ("n", ("p",), "ELEC", "NMOS at (1.750, 0.500) um on ELEC has no second closed ring around its P+ guard ring"),
-    ("p", ("n",), "REF", "PMOS at (1.750, 0.500) um on REF has no second closed ring around its N+ guard ring"),
-    ("n", ("n", "p"), "ELEC", "NMOS at (1.750, 0.500) um on ELEC has no second closed ring around its P+ guard ring"),
+    ("n", ("p",), "ELEC", "NMOS at (1.750, 0.500) um on ELEC has no second closed N+ ring around its P+ guard ring"),
+    ("p", ("n",), "REF", "PMOS at (1.750, 0.500) um on REF has no second closed P+ ring around its N+ guard ring"),
+    ("n", ("n", "p"), "ELEC", "NMOS at (1.750, 0.500) um on ELEC has no second closed N+ ring around its P+ guard ring"),
+    ("n", ("p", "p"), "ELEC", "NMOS at (1.750, 0.500) um on ELEC has no second closed N+ ring around its P+ guard ring"),
+    ("p", ("n", "n"), "ELEC", "PMOS at (1.750, 0.500) um on ELEC has no second closed P+ ring around its N+ guard ring"),
 ])
-def test_electrode_device_without_second_ring_fails(tmp_path, kind, rings, electrode, expected):
+def test_electrode_device_without_second_ring_of_the_other_type_fails(tmp_path, kind, rings, electrode, expected):
     assert run(ringed_device(kind, rings, electrode=electrode), tmp_path).findings == [expected]
 
 
 def test_electrode_device_with_open_outer_ring_fails(tmp_path):
-    drawn = ringed_device("n", ("p", "p"), electrode="ELEC")
+    drawn = ringed_device("n", ("p", "n"), electrode="ELEC")
     cut_ring(drawn, ["tap", "li", "met1"], ring=1)
     assert run(drawn, tmp_path).findings == [
-        "NMOS at (1.750, 0.500) um on ELEC has no second closed ring around its P+ guard ring"]
+        "NMOS at (1.750, 0.500) um on ELEC has no second closed N+ ring around its P+ guard ring"]
 
 
 def test_electrode_names_come_from_the_command_line(tmp_path, capsys):
@@ -373,7 +373,7 @@ def test_electrode_names_come_from_the_command_line(tmp_path, capsys):
 
     code, lines = main(capsys, config, "--electrode", "OUT")
     assert code == 1
-    assert "ringed: NMOS at (1.750, 0.500) um on OUT has no second closed ring around its P+ guard ring" in lines
+    assert "ringed: NMOS at (1.750, 0.500) um on OUT has no second closed N+ ring around its P+ guard ring" in lines
     assert lines[-1] == "PLACEMENT FAIL"
 
 

@@ -39,9 +39,9 @@ def test_placement_check_passes_with_both_rings(tmp_path, device, second):
     assert checked(tmp_path, generated) == []
 
 
-@pytest.mark.parametrize("device", [NFET, PFET])
-def test_placement_check_fails_with_one_ring(tmp_path, device):
+@pytest.mark.parametrize("device, other", [(NFET, "N+"), (PFET, "P+")])
+def test_placement_check_fails_with_one_ring(tmp_path, device, other):
     generated = guarded_device(device, "one_ring", drain="ELEC")
     findings = checked(tmp_path, generated)
     assert len(findings) == 1
-    assert "on ELEC has no second closed ring" in findings[0]
+    assert f"on ELEC has no second closed {other} ring" in findings[0]
