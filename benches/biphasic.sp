@@ -72,7 +72,7 @@ Vclear clear 0 pwl(0 1 0.9u 1 1u 0)
 * A 200 ns step limit gave the net charge of a 10 ns limit within 0.001% of the phase charge at tt.
 tran 10n $&t_stop 0 200n
 
-* electrode current, positive into ELEC
+* electrode current, positive out of ELEC into the load
 let i_elec = i(velec)
 set wr_singlescale
 set wr_vecnames

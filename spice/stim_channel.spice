@@ -53,7 +53,7 @@ XB2 NB Y VDDH VSS hv_inv
 
 * LEVEL SHIFTER
 * A ratioed stage with no latch: IN at VDDL pulls N low against a weak PMOS load, so OUT follows IN.
-* With VDDL missing or lost, IN is low and the load holds every switch open. The load draws current
+* With VDDL missing or lost, IN is low and the load holds its switch open. The load draws current
 * only while its switch is on.
 
 .subckt level_shifter IN OUT OUTB VDDH VSS
@@ -62,6 +62,20 @@ XLOAD N VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 XOUT N OUT VDDH VSS hv_inv
 XOUTB OUT OUTB VDDH VSS hv_inv
 .ends level_shifter
+
+* BALANCE SHIFTER
+* Cross-coupled, so that it draws no current in either state, because balance is held for most of
+* an implant's life. With VDDL missing or lost both pull-downs are off and the pair keeps or takes
+* either state. Both are safe, since the output and return switches stay open without VDDL.
+
+.subckt latching_shifter IN INB OUT OUTB VDDH VSS
+XPULL N IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XPULLB NB INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XLOAD N NB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
+XLOADB NB N VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
+XOUT N OUT VDDH VSS hv_inv
+XOUTB OUT OUTB VDDH VSS hv_inv
+.ends latching_shifter
 
 * CHANNEL
 
@@ -89,33 +103,7 @@ XGA1 A1 ACT VSS VSS VDDL VDDL A1_REQ sky130_fd_sc_hd__and2_1
 XGA2 A2 ACT VSS VSS VDDL VDDL A2_REQ sky130_fd_sc_hd__and2_1
 XGA3 A3 ACT VSS VSS VDDL VDDL A3_REQ sky130_fd_sc_hd__and2_1
 XGA4 A4 ACT VSS VSS VDDL VDDL A4_REQ sky130_fd_sc_hd__and2_1
-
-.subckt hv_driver A Y VDDH VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
-XP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
-.ends hv_driver
-
-* RETURN SWITCH SENSES
-* Each sense is a replica of its return switch at twice the width, ratioed against a weak load of
-* two long devices in series, so that it reports the switch on until the switch itself carries
-* about a microamp.
-* An inverter at mid-supply would report a PMOS return off while it still conducts milliamps.
-
-.subckt pmos_on_sense G Y VDDH VSS
-XSENSE N G VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5
-XLOAD1 N VDDH MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
-XLOAD2 MID VDDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
-XB1 N NB VDDH VSS hv_inv
-XB2 NB Y VDDH VSS hv_inv
-.ends pmos_on_sense
-
-.subckt nmos_off_sense G Y VDDH VSS
-XSENSE N G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5
-XLOAD1 N VSS MID VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLOAD2 MID VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XB1 N NB VDDH VSS hv_inv
-XB2 NB Y VDDH VSS hv_inv
-.ends nmos_off_sense
+XBALI BAL VSS VSS VDDL VDDL BALB sky130_fd_sc_hd__inv_1
 
 * LEVEL SHIFTERS
 XLS0 A0_REQ S0 S0B VDDH VSS level_shifter
@@ -126,7 +114,7 @@ XLS4 A4_REQ S4 S4B VDDH VSS level_shifter
 XLSK SINK_REQ SINK SINKB VDDH VSS level_shifter
 XLSS SRC_REQ SRC SRCB VDDH VSS level_shifter
 XLSA ACT BIAS BIASB VDDH VSS level_shifter
-XLSB BAL BALH BALHB VDDH VSS level_shifter
+XLSB BAL BALB BALH BALHB VDDH VSS latching_shifter
 
 * BIAS
 * IBIAS feeds the reference unit under a replica cascode, 1/31 of the output cascode, so that the

@@ -5,6 +5,7 @@ import sys
 
 import pytest
 
+from deck_runs import ngspice
 from dogstim import sizing
 from dogstim.kit_parameters import kit_root
 from dogstim.sizing import named_values
@@ -31,17 +32,19 @@ def built(repository):
     return repository
 
 
-def schematic_copy(folder):
+def schematic_copy(folder, edit=None):
     """The channel's schematic with its includes made absolute, so that a run can start anywhere."""
     text = (REPOSITORY / "spice" / "stim_channel.spice").read_text()
     text = re.sub(r'^\.include "(build/[^"]+)"', lambda match: f'.include "{REPOSITORY / match.group(1)}"', text,
                   flags=re.MULTILINE)
+    if edit is not None:
+        text = edit(text)
     path = folder / "stim_channel.spice"
     path.write_text(text)
     return path
 
 
-def run_deck(bench, folder, corner=TT, edit=None):
+def run_deck(bench, folder, corner=TT, edit=None, schematic_edit=None):
     """One bench at tt on the schematic, behind the header that signoff would give it."""
     folder.mkdir(parents=True, exist_ok=True)
     body = (REPOSITORY / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
@@ -54,16 +57,11 @@ def run_deck(bench, folder, corner=TT, edit=None):
         ".option seed=1",
         f".param vdd={corner['vdd']} vddl={corner['vddl']}",
         f".include {kit_root() / CELLS}",
-        f".include {schematic_copy(folder)}",
+        f".include {schematic_copy(folder, schematic_edit)}",
     ]
-    (folder / ".spiceinit").write_text(sizing.SPICEINIT)
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = result.stdout + "\n" + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode} (run folder {folder})")
+    text, returncode = ngspice(folder, header, body)
+    if returncode != 0:
+        raise RunError(f"ngspice exited with {returncode} (run folder {folder})")
     return text
 
 
@@ -71,6 +69,33 @@ def run_script(folder, *files):
     result = subprocess.run([sys.executable, "benches/measure.py", *files], cwd=REPOSITORY, capture_output=True,
                             text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     return result.returncode, result.stdout
+
+
+# SCHEMATIC
+# ngspice takes the nested copy of a subcircuit defined twice, and netgen makes a second cell class of
+# it, so an edit to the other copy would change nothing.
+
+def defined_twice(text):
+    names = [name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)]
+    return sorted({name for name in names if names.count(name) > 1})
+
+
+def test_every_subcircuit_of_the_channel_is_defined_once(built):
+    text = (REPOSITORY / "spice" / "stim_channel.spice").read_text()
+    for include in re.findall(r'^\.include "([^"]+)"', text, flags=re.MULTILINE):
+        text += "\n" + (REPOSITORY / include).read_text()
+    assert defined_twice(text) == []
+
+
+def test_nested_second_definition_is_found():
+    text = """.subckt hv_inv A Y VDDH VSS
+.ends hv_inv
+.subckt stim_channel VDDH VSS
+.subckt HV_INV A Y VDDH VSS
+.ends HV_INV
+.ends stim_channel
+"""
+    assert defined_twice(text) == ["hv_inv"]
 
 
 # SCRIPT AGAINST DECK
@@ -84,3 +109,51 @@ def test_script_agrees_with_the_code_sweep_deck(built, tmp_path):
         assert script["meas_" + name] == pytest.approx(deck[name], rel=5e-4)
     for name in ("dnl_sink_lsb", "dnl_source_lsb", "inl_sink_lsb", "inl_source_lsb"):
         assert script["meas_" + name] == pytest.approx(deck[name], abs=0.01)
+
+
+# POWER-UP START STATE
+
+START_LOST = "Warning from checkvalid: vector start_state_lost is not available"
+
+
+def lost_nodes(text):
+    return sorted({line.split()[-1] for line in text.splitlines() if line.startswith("start state lost at ")})
+
+
+def rename_shifter_node(text):
+    """The ratioed level shifter with its inner node N renamed, which the powerup deck's .ic lines name."""
+    start = text.index(".subckt level_shifter ")
+    end = text.index(".ends level_shifter", start)
+    return text[:start] + re.sub(r"\bN\b", "NODE", text[start:end]) + text[end:]
+
+
+def test_powerup_starts_in_the_stimulating_state(built, tmp_path):
+    text = run_deck("powerup", tmp_path)
+    assert lost_nodes(text) == []
+    assert START_LOST not in text
+    assert "IC on non-existent node" not in text
+    figures = named_values(text.splitlines(), ["elec_peak_ua", "vddh_peak_ua", "loss_active_ua"], RunError)
+    assert figures["loss_active_ua"] < -235.6
+
+
+def test_renamed_ic_node_voids_the_powerup_run(built, tmp_path):
+    # Each case reads every node that a .ic names, so a node that is gone fails each case's check.
+    text = run_deck("powerup", tmp_path, schematic_edit=rename_shifter_node)
+    shifters = ["xdut.xls0.n", "xdut.xls1.n", "xdut.xls2.n", "xdut.xls3.n", "xdut.xls4.n", "xdut.xlsa.n",
+                "xdut.xlsk.n"]
+    assert lost_nodes(text) == shifters
+    assert text.count(START_LOST) == 3 * len(shifters)
+    assert "Error: RHS \"abs(v(xdut.xls0.n)[0])\" invalid" in text
+
+
+def test_start_value_that_does_not_hold_voids_the_powerup_run(built, tmp_path):
+    # Start the balance shifter closed. ngspice gives no warning, and only the bench's own check sees it.
+    def closed(body):
+        old = ".ic v(xdut.xlsb.n)={vdd} v(xdut.xlsb.nb)=0 v(xdut.balh)=0"
+        assert old in body
+        return body.replace(old, ".ic v(xdut.xlsb.n)=0 v(xdut.xlsb.nb)={vdd} v(xdut.balh)={vdd}")
+
+    text = run_deck("powerup", tmp_path, edit=closed)
+    assert lost_nodes(text) == ["xdut.balh", "xdut.xlsb.n", "xdut.xlsb.nb"]
+    assert "IC on non-existent node" not in text
+    assert START_LOST in text

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -7,6 +6,7 @@ import tomllib
 
 import pytest
 
+from deck_runs import ngspice
 from dogstim import mim_model, sizing
 from dogstim import technology as tech
 from dogstim.mim_model import BenchError, ModelError
@@ -343,19 +343,9 @@ def run_bench(netlist, folder, bench=None):
         ".param vdd=3.3",
         f".include {netlist}",
     ]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(sizing.SPICEINIT)
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        pytest.fail("ngspice is not on PATH")
-    text = result.stdout + "\n" + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice exited with {result.returncode} (run folder {folder})")
+    text, returncode = ngspice(folder, header, body)
+    if returncode != 0:
+        pytest.fail(f"ngspice exited with {returncode} (run folder {folder})")
     return mim_model.parse_bench(text)
 
 

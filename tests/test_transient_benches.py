@@ -1,16 +1,10 @@
 import math
-import os
-import re
-import subprocess
 
 import pytest
 
-from dogstim import measure, sizing
-from dogstim.sizing import StudyError
+from deck_runs import clean_run, read_columns, run_deck
+from dogstim import measure
 
-BENCHES = sizing.REPOSITORY / "benches"
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
-PROBLEM = re.compile(r"^\s*Error|failed!|Warning from checkvalid", re.IGNORECASE)
 LSB = 8e-6
 FULL_SCALE = 31 * LSB
 HIGH = "@m.xdut.xrh.msky130_fd_pr__pfet_g5v0d10v5[id]"
@@ -99,71 +93,6 @@ def stand_in(sink_gain=1.0, source_gain=1.0, sink_lag=20e-9, source_lag=20e-9, s
         sink_delay_ohm=delay_ohm(sink_delay), source_delay_ohm=delay_ohm(source_delay),
         high_delay_ohm=delay_ohm(high_delay), low_delay_ohm=delay_ohm(low_delay),
         high_load=high_load, low_load=low_load, high_name=high_name, low_name=low_name)
-
-
-# RUNS
-
-def run_deck(name, netlist, folder, extra=""):
-    """The deck at tt behind a header like the one signoff gives it, in its own folder with one thread.
-
-    Returns the log, the figures printed as 'name = number' and the lines that void a run in signoff.
-    extra goes in just before .endc.
-    """
-    try:
-        library = sizing.library()
-    except StudyError as error:
-        pytest.fail(str(error))
-    deck = (BENCHES / f"{name}.sp").read_text()
-    _, body = deck.split("\n", 1)
-    if extra:
-        assert body.count(".endc") == 1
-        body = body.replace(".endc", extra + "\n.endc")
-    header = [
-        f"* {name} at tt, written by tests/test_transient_benches.py",
-        f".lib {library} tt",
-        ".temp 27",
-        ".option seed=1",
-        ".param vdd=5.0",
-        ".param vddl=1.8",
-        ".include stand_in.spice",
-    ]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(sizing.SPICEINIT)
-    (folder / "stand_in.spice").write_text(netlist)
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        pytest.fail("ngspice is not on PATH")
-    text = result.stdout + "\n" + result.stderr
-    (folder / "run.log").write_text(text)
-    figures = {}
-    for line in text.splitlines():
-        found = FIGURE_LINE.match(line)
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                pass
-    problems = [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
-    if result.returncode != 0:
-        problems.append(f"ngspice exited with {result.returncode}")
-    return text, figures, problems
-
-
-def clean_run(name, netlist, folder, extra=""):
-    text, figures, problems = run_deck(name, netlist, folder, extra)
-    assert not problems, f"{name} run in {folder} has problems: {problems}"
-    return figures
-
-
-def read_columns(path):
-    lines = path.read_text().splitlines()
-    header = lines[0].split()
-    rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
-    return {column: [row[index] for row in rows] for index, column in enumerate(header)}
 
 
 # BIPHASIC
