@@ -3,7 +3,7 @@ Review table of the channel plan
 
 We keep this table so that every case raised against the channel plan is tracked to a test or a run that closes it. It has one row for each of the eight serious findings and the twelve minor findings of the design review of the channel plan, one row for each of the four cases of the second review in issue 6, one row for each of findings 9 to 18 and the three minor findings of the third review, and one row for each fault that our own runs found in the plan or in our checks. Each row names the test, bench row, fault or run that covers it, and says whether that has run yet.
 
-The figures in the failing cases of rows F1 to M12 come from the design review's own ngspice hand checks on the kit's models, at schematic level and without parasitics. The figures of rows S1 to S4 are the second review's hand arithmetic from reading the plan, and nothing behind them was simulated. The failing cases of rows T9 to T18 and TM1 to TM3 are the third review's, from its scratch `signoff sim` and `signoff extract` runs and small ngspice checks, and where we reran a case the row says so. Rows R1 to R8 rest on runs of ours, which their text names.
+The figures in the failing cases of rows F1 to M12 come from the design review's own ngspice hand checks on the kit's models, at schematic level and without parasitics. The figures of rows S1 to S4 are the second review's hand arithmetic from reading the plan, and nothing behind them was simulated. The failing cases of rows T9 to T18 and TM1 to TM3 are the third review's, from its scratch ``signoff sim`` and ``signoff extract`` runs and small ngspice checks, and where we reran a case the row says so. Rows R1 to R8 rest on runs of ours, which their text names.
 
 Serious findings
 ----------------
@@ -109,7 +109,7 @@ Minor findings
      - minor
      - The bench mirror is a cascoded pfet_g5v0d10v5 mirror, and every bench prints the IBIAS pin current.
      - The IBIAS current printed by each channel bench.
-     - not run yet, the channel benches are not written
+     - Every channel bench draws IBIAS from a cascoded pfet_g5v0d10v5 mirror and prints the pin current. In the local signoff run at commit 5c1cf62 it read 8.00 to 8.03 uA at the three corners wherever the bias is on (code_sweep, load_sweep, biphasic, settling and the loss case of powerup), and at most 0.0007 uA wherever it is off (standby, balance).
    * - M6
      - The headroom table left out the 0.26 V that the biphasic bench's 100 nF gains by the end of a phase.
      - minor
@@ -193,6 +193,114 @@ None of the parts behind these cases is built yet, so each row carries the rule 
      - The placement check and the ring_removed fault on an outer ring.
      - Built in issue 3. The placement check requires a second closed ring round every device whose diffusion reaches ELEC or REF. prim_elec_nfet (second ring N+ in an N-well ring) and prim_elec_pfet (second ring P+) pass it, and the ring_removed_outer fault, which leaves out the second ring of prim_elec_nfet, is caught. The ring types of these cells are our choice until the output stage is drawn. All of it ran in .ci/run of issue 3.
 
+Third review
+------------
+
+The third review read the layout plan and the built schematic with its benches. Its findings are numbered 9 to 18, and the rows keep those numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - T9
+     - The planned cascode_short fault shorts only the mirror's output cascode, and the upper PMOS cascode takes over. load_source read 0.052%, 0.061% and 0.047% at tt, ss_cold and ff_hot. The upper cascode shorted alone gave 1.92%, 1.53% and 2.63%, and both together, from the mirror device's drain to ELEC, 10.2%, 8.8% and 12.3%.
+     - serious
+     - The fault shorts the whole output cascode stage in both views. The single-device shorts are recorded, not planted.
+     - The cascode_short fault entry, and a schematic run of all three shorts.
+     - not run yet
+   * - T10
+     - The CI table cannot close on an extracted netlist. Magic's RC netlist of prim_cc_array has 16,194 resistors, 16,046 of them on VSS, and one code_sweep with the extracted array and PMOS mirror in place took 12 min 40 s against 30 s, with gmin stepping at 56 of 64 points.
+     - serious
+     - Converge the benches, draw straps and taps that extract as chains, and measure the benches with extracted primitives before the channel layout.
+     - A bench-cost run with the extracted primitives, and CI timed on 2 cores.
+     - not run yet
+   * - T11
+     - load_sweep reads the body currents of XUC and XSC, and settling the drain currents of XRH and XRL. Extraction renumbers the devices, so both benches void and five rows fail.
+     - serious
+     - The NMOS return's source strap becomes the port VSSR, benches read only ports and labelled nets, and a diagnostic that needs a device name prints no judged figure.
+     - Every bench run on a netlist with the devices renamed.
+     - not run yet. The balance bench added here reads ELEC and REF only.
+   * - T12
+     - The second ring of an ELEC or REF device is a VSS P+ ring, which may not sit in an N-well (diff/tap.11), so one continuous N-well cannot hold the electrode PMOS devices.
+     - serious
+     - Each such PMOS gets a well island in its own ring, at least 2.0 um from other wells (nwell.8).
+     - DRC of the source_stage block and the placement check's second-ring rule.
+     - The second-ring rule now requires a ring of the other type (row TM1). DRC of source_stage not run yet.
+   * - T13
+     - Channels side by side would put the control pins of one against the ELEC and REF pins of the next, and the latch row's 1.8 V well against a VDDH well.
+     - serious
+     - Channels of a column abut on the VDDH and VSS rails, every other one mirrored, columns are separated by a routing channel, and every N-well keeps 1.0 um from the left and right edges.
+     - A DRC run of two channels abutted on their rails, when the tile is built.
+     - not run yet
+   * - T14
+     - With STIM_EN low and BALEN high, the ratioed BALEN shifter draws its load current for as long as balance is held. We reran the case with the standby bench's new balance case on the schematic before the fix (scratch ``signoff sim`` runs at commit 2078645 with the new bench) and read 4.22, 4.26 and 4.53 uA at tt, ss_cold and ff_hot against the 1 uA row.
+     - serious
+     - The BALEN shifter is cross-coupled (latching_shifter in spice/stim_channel.spice) and draws no current in either state. The standby bench has a second case with BALEN high, checks that the balance switch is closed in it and open in the first, and reports the larger case.
+     - The standby row with both cases, and the powerup and powerup_supply rows, at tt, ss_cold and ff_hot. tests/test_balance_benches.py holds the larger case in both orders and voids a run whose balance switch never closes, on a stand-in channel.
+     - met on the schematic in the local signoff run at commit 5c1cf62. Standby read 0.00088, 0.00046 and 0.021 uA, powerup 0.0069, 0.0065 and 0.0067 uA and powerup_supply 0.39, 0.33 and 0.49 uA at tt, ss_cold and ff_hot. No layout yet.
+   * - T15
+     - signoff/pending said that the balance switch and the BALEN interlock were not built, but both were in the schematic. A scratch bench of the review measured at most 329 Ohm at ss_cold against the 1 kOhm row.
+     - serious
+     - benches/balance.sp gives the figures of the rows balance_resistance, balance_residual and balance_paths_open, and the pending rows name the schematic figures.
+     - The three balance rows at tt, ss_cold and ff_hot. tests/test_balance_benches.py holds the bench's figures to hand figures on a stand-in channel, picks the worse direction in both orders, and shows that a failed interlock reads past the rows.
+     - met on the schematic in the local signoff run at commit 5c1cf62: at most 0.346 kOhm, 0.047 mV and 0.0018 uA. At ss_cold the resistance read 0.329 kOhm, as the review found. No layout yet.
+   * - T16
+     - hv_driver, pmos_on_sense and nmos_off_sense were defined at the top level and again inside stim_channel. ngspice takes the nested copy, and netgen makes a second cell class of it.
+     - serious
+     - One definition of each, at the top level. The two copies were the same text, so no device changed.
+     - LVS of the channel. tests/test_channel_benches.py fails on any subcircuit of the schematic and its includes that is defined twice.
+     - The test ran and passed locally. LVS of the channel not run yet.
+   * - T17
+     - ngspice drops a .ic on a node that does not exist with a warning. After extraction the power-up bench's start state could be lost, and the cases would start from the safe state and pass.
+     - serious
+     - Each case of benches/powerup.sp reads every node that a .ic names at its first time point and voids the run unless each sits within 50 mV of its value.
+     - tests/test_channel_benches.py runs powerup on the schematic three ways: as it is, with the level shifter's node N renamed, and with the balance shifter started closed. The second and third must void, the first must not.
+     - The three tests ran and passed locally. In scratch ``signoff sim`` runs at tt, a copy with N renamed was voided by signoff on ngspice's own warning as well, and a copy with a wrong start value on the bench's check alone.
+   * - T18
+     - In 3 of 40 samples the dlrtp_1 holding STIM_EN fell to 0 when LE fell. The kit's cell netlist carries no parasitic capacitance, and with 1 fF on two inner nodes and 0.3 fF on a third the samples held.
+     - serious
+     - A hold bench on the extracted latch row over 40 samples. No capacitor is added to the channel to pass.
+     - The hold bench, and charge_balance_mc after extraction.
+     - We reran the biphasic deck of samples 9, 12 and 17 from the local signoff run at commit 5c1cf62, as signoff runs them (its start-up file, with num_threads=1 and ngbehavior=hsa, and seed = sample). Without capacitors each gave no pulse (about 0.019 nC a phase, -56.7% for sample 12), and the STIM_EN latch's Q read 1.8 V during the LE pulse and 0 V 0.9 us after it. With 1 fF on a_560_425# and a_711_21# and 0.3 fF on a_654_47# of that latch, Q held and the net charge read -0.141%, -0.028% and 0.371% (samples 12, 17 and 9). Sample 12 of the run at commit 2078645 gave the same picture, no pulse without the capacitors and -0.130% with them. The hold bench is not run yet.
+
+Third review, minor
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - TM1
+     - The second-ring rule of the placement check accepted a second ring of the device's own type.
+     - minor
+     - The rule requires a closed second ring of the other type, and the finding names that type.
+     - tests/test_placement.py with two N+ rings round a PMOS and two P+ rings round an NMOS, both of which must fail.
+     - ran and passed locally, with PLACEMENT PASS on both configurations
+   * - TM2
+     - return_overlap read 2.1e-05 uA at tt, which ``signoff sim`` refused as a figure that seemed to lack its unit's prefix.
+     - minor
+     - as_printed lists return_overlap_ua, and also standby_ua, path_peak_ua and residual_mv, whose right values are as small.
+     - The settling bench at each corner alone.
+     - ``signoff sim signoff/stim_channel.toml settling --corner X``, one corner at a time in scratch runs with the schematic and the settling bench of commit 5c1cf62, accepted 2.1e-05, 1.4e-08 and 0.0015 uA at tt, ss_cold and ff_hot
+   * - TM3
+     - CS and DUMP carry up to 248 uA on router wires, and one via1 is rated about 0.29 mA.
+     - minor
+     - Two vias at each landing.
+     - A router test that counts them.
+     - not run yet
+
 Found in our own runs
 ---------------------
 
@@ -251,9 +359,9 @@ Found in our own runs
    * - R8
      - In 3 of 40 mismatch samples of the biphasic bench the channel gave no pulse. In sample 12 the STIM_EN latch, a sky130_fd_sc_hd__dlrtp_1, took its 1 while LE was high and fell back to 0 when LE fell, with D held, also with a time step of 20 ns (local runs of issue 4).
      - serious
-     - not found yet
-     - The charge_balance_mc row.
-     - missed on the schematic, -53.6% at mean plus 3 sigma, listed in signoff/pending
+     - The cause is the missing parasitic capacitance of the kit's hd cell netlist (row T18). No capacitor is added to the channel.
+     - The charge_balance_mc row, and the hold bench on the extracted latch row.
+     - missed on the schematic, -52.8% at mean plus 3 sigma in the local signoff run at commit 5c1cf62, listed in signoff/pending
 
 How a row closes
 ----------------

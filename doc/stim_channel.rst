@@ -37,12 +37,13 @@ IBIAS enters through a series switch into the reference unit of prim_cc_array un
 
 Each bit's drain goes to a steering pair scaled with its weight (1 um at L = 0.5 um a unit). A bit that is on joins the cascode source CS, and a bit that is off joins DUMP, which a dummy cascode at VCN holds near CS. The sink cascode and the mirror-input cascode (124 um at L = 1 um each) share CS, and their gates switch between VCN and VSS. The upper sink cascode (62 um at L = 1 um) at VCN2 sits between the sink cascode and ELEC. The mirror-input cascode feeds prim_mirror_p, whose output cascode gate switches between VCP and VDDH. An upper PMOS cascode (100 um at L = 1 um) with its gate at VCN sits between the mirror's output and ELEC.
 
-The REF return switches are a PMOS of 60 um and an NMOS of 20 um, both at L = 0.5 um. The balance switch is a transmission gate between ELEC and REF.
+The REF return switches are a PMOS of 60 um and an NMOS of 20 um, both at L = 0.5 um. The balance switch is a transmission gate between ELEC and REF, an NMOS of 10 um and a PMOS of 20 um at L = 0.5 um. BAL reaches it through a cross-coupled shifter (latching_shifter), which an hd inverter feeds with BAL's complement.
 
 Changes from the plan
 ---------------------
 
 - The level shifters have no latch. Each is a ratioed stage, an NMOS of 4 um driven at VDDL against a PMOS load of 0.42 um at L = 20 um, followed by two 5 V inverters. With VDDL missing or lost the input is low and the load holds the switch open, so the shifter has a default state without the weak always-on devices of the plan. By a square-law estimate with the units' transconductance, a weak device of about 100 nA with its gate at VDDH needs an L of several millimetres, and any bias that makes it shorter draws current in standby. The load draws 4.2 to 4.5 uA, and only while its switch is on. Off, the shifter draws 0.03 to 1.2 nA (a plain ngspice check of one shifter at tt, ss_cold and ff_hot).
+- The BALEN shifter is cross-coupled instead, because balance is held between pulses, most of an implant's time, and a ratioed load would draw its current all that while. Two pull-downs of 4 um driven at VDDL flip a pair of PMOS loads of 0.42 um at L = 1 um, and the stage draws no current in either state. Without VDDL both pull-downs are off and the pair keeps or takes either state. Both are safe, since the output and return switches stay open without VDDL.
 - The REF return switches are break-before-make by feedback. The NMOS return's gate rises only once the PMOS return's gate is high, and the PMOS return's gate falls only once the NMOS return's gate is low, whatever the delays of the shifters.
 - The two output paths are not break-before-make. An overlap during a reversal can only share the DAC current between them, and the settling bench's reversal figures show its effect.
 - An upper PMOS cascode at VCN sits between the mirror and ELEC, as the upper NMOS cascode does on the sink side. Without it the mirror's output cascode carried 4.9 V at 0 Ohm, and its bulk current moved the source current by 3.5% to 6.6% in load_sweep against the 2% row.
@@ -67,11 +68,23 @@ Benches
    * - settling
      - transient, code 0 to 31 in each direction, then a CH_PUSH reversal each way at code 31
    * - standby
-     - transient, code 31 and STIM_EN written, then STIM_EN low, currents at the channel's own pins
+     - transient, code 31 and STIM_EN written, then STIM_EN low, once with BALEN low and once with BALEN written high, currents at the channel's own pins
    * - powerup
      - transient, VDDH ramped alone, VDDL first with RESET_B low, and VDDL lost during a pulse, from the stimulating state
+   * - balance
+     - transient, ELEC and REF ramped together from VSS to VDDH in 2 ms with BALEN high, for the switch resistance (STIM_EN low) and the open paths (STIM_EN high at code 31, each direction), then a 10 kOhm and 100 nF load precharged to 0.74 V, driven at code 31 until BALEN is written high and read 10 ms later, in each direction
 
 Every bench draws IBIAS from a cascoded pfet_g5v0d10v5 mirror, prints the IBIAS pin current, and writes its raw currents to its run folder. benches/measure.py, run after code_sweep and biphasic, recomputes full scale, DNL, INL and net charge from those files.
+
+A bench voids its run, by printing a vector that does not exist, when it did not reach the state that it meant to measure.
+
+- standby voids unless the channel sank full scale before STIM_EN fell, and unless the balance switch is open in the first case and closed in the second. A floating 1 uA across the load tells the two apart, with 10 mV across the 10 kOhm alone and 0.20 to 0.32 mV with the switch closed.
+- powerup voids unless every node that a .ic line names starts at its value, in each of its three cases, and unless the loss case sinks full scale before VDDL falls.
+- balance voids unless the channel drove the load at least 5 mV past its precharge before BALEN rose.
+
+The figures of standby, powerup and balance start at a value far past their rows, so a measurement that fails leaves a failing figure and never a zero.
+
+The balance bench sweeps by slow transient ramps, because a DC sweep of the channel with every switch open fell back to gmin stepping at about half of its points at ss_cold, and at some points to a transient operating point with the balance shifter in the wrong state. The ramp moves about 2.5 V a millisecond, so the pins' capacitance adds about a nanoamp to the path figure. A DC sweep of the same parts, in scratch ``signoff sim`` runs of an earlier version of the bench that were not kept, gave a largest resistance 0.16% (tt) and 0.17% (ss_cold) below the ramp's. The switch current is half the difference of the two pin currents, which cancels the leakage that both pins share.
 
 We read the settling load as 10 kOhm from ELEC to REF, as in the other benches, with the 10 pF from the electrode to ground. With the resistor to ground too, the sink has nothing to pull against, and the measurement voids the run, as it must when a step never reaches the full-scale window.
 
@@ -80,7 +93,7 @@ The powerup bench simulates one channel. The cases with one pin loaded alone, wh
 Results on the schematic
 ------------------------
 
-These figures come from a local ``signoff run signoff/stim_channel.toml`` of issue 4 on the schematic, with 40 mismatch samples at tt. The settling figures come from later scratch ``signoff sim`` runs with the ammeter at the ELEC pin, and the powerup figures from a scratch run at ff_hot with the one-channel bench. The channel has no layout, so every row is open after extraction.
+These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 5c1cf62, on the schematic, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +157,37 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` of iss
      - at most 2
      - 0.024
      - 0.024
-     - 0.025
+     - 0.024
    * - standby (uA)
      - at most 1
-     - 0.00087
+     - 0.00088
      - 0.00046
      - 0.021
+   * - powerup (uA)
+     - at most 1
+     - 0.0069
+     - 0.0065
+     - 0.0067
+   * - powerup_supply (uA)
+     - at most 10
+     - 0.39
+     - 0.33
+     - 0.49
+   * - balance_resistance (kOhm)
+     - at most 1
+     - 0.343
+     - 0.329
+     - 0.346
+   * - balance_residual (mV)
+     - at most 10
+     - 0.047
+     - 0.045
+     - 0.042
+   * - balance_paths_open (uA)
+     - at most 1
+     - 0.0014
+     - 0.0013
+     - 0.0018
    * - return_overlap (uA)
      - at most 1
      - 0.00002
@@ -157,10 +195,10 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` of iss
      - 0.0015
    * - reversal, stretch (uA)
      - at most 500
-     - 3,442
+     - 3,437
      - 2,273
      - 4,504
 
-The mismatch rows over 40 samples at tt read at most 0.242 LSB (dnl_sink), 0.240 LSB (dnl_source), 0.184 LSB (inl_sink at mean plus 3 sigma) and 0.215 LSB (inl_source). charge_balance_mc is missed: 3 of the 40 samples gave no pulse at all, and mean plus 3 sigma reads -53.6%. In sample 12 the STIM_EN latch took its 1 while LE was high and fell back to 0 when LE fell, with D held. The other 37 samples lay between -0.81% and 0.76%.
+In the standby row the case with balance held read 0.00086, 0.00046 and 0.021 uA, and the case with balance open 0.00088, 0.00046 and 0.021 uA, at tt, ss_cold and ff_hot.
 
-The powerup bench at ff_hot read 0.0067 uA at ELEC and 0.50 uA at VDDH, against the rows' 1 uA and 10 uA.
+The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.278 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.228 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all, and mean plus 3 sigma reads -52.8%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
