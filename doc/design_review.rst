@@ -1,7 +1,7 @@
 Review table of the channel plan
 ================================
 
-We keep this table so that every case raised against the channel plan is tracked to a test or a run that closes it. It has one row for each of the eight serious findings and the twelve minor findings of the design review of the channel plan, one row for each of the four cases of the second review in issue 6, one row for each of findings 9 to 18 and the three minor findings of the third review, and one row for each fault that our own runs found in the plan or in our checks. Each row names the test, bench row, fault or run that covers it, and says whether that has run yet.
+We keep this table so that every case raised against the channel plan is tracked to a test or a run that closes it. It has one row for each of the eight serious findings and the twelve minor findings of the design review of the channel plan, one row for each of the four cases of the second review, one row for each of findings 9 to 18 and the three minor findings of the third review, and one row for each fault that our own runs found in the plan or in our checks. Each row names the test, bench row, fault or run that covers it, and says whether that has run yet.
 
 The figures in the failing cases of rows F1 to M12 come from the design review's own ngspice hand checks on the kit's models, at schematic level and without parasitics. The figures of rows S1 to S4 are the second review's hand arithmetic from reading the plan, and nothing behind them was simulated. The failing cases of rows T9 to T18 and TM1 to TM3 are the third review's, from its scratch ``signoff sim`` and ``signoff extract`` runs and small ngspice checks, and where we reran a case the row says so. Rows R1 to R8 rest on runs of ours, which their text names.
 
