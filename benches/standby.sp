@@ -46,8 +46,8 @@ set wr_vecnames
 
 * Keep each case's figures in the constant plot, because every run starts a plot of its own.
 * Entries 0 to 4 hold the case with balance open and 5 to 9 the case with balance held, each as
-* VDDH, VDDL, IBIAS, their sum and the sum's change. Each starts at 1 A, so that a case whose
-* measurement fails can never print a passing figure.
+* VDDH, VDDL, IBIAS, the sum of their magnitudes and that sum's change. Each starts at 1 A, so that
+* a case whose measurement fails can never print a passing figure.
 setplot const
 let results = unitvec(10) * 1e6
 let case = 0
@@ -97,15 +97,16 @@ while case < 2
 
   * STANDBY
   * Average the last 40 us, and keep the change from the 40 us a hundred microseconds earlier to
-  * show that the nodes have settled.
+  * show that the nodes have settled. Add the pins' magnitudes, so that a current returned through
+  * one pin cannot cancel a current drawn at another, and the figure never falls below any one pin.
   meas tran vddh_late avg vddh from=260u to=300u
   meas tran vddl_late avg vddl from=260u to=300u
   meas tran ibias_late avg ibias from=260u to=300u
   meas tran vddh_early avg vddh from=160u to=200u
   meas tran vddl_early avg vddl from=160u to=200u
   meas tran ibias_early avg ibias from=160u to=200u
-  let late = vddh_late + vddl_late + ibias_late
-  let early = vddh_early + vddl_early + ibias_early
+  let late = abs(vddh_late) + abs(vddl_late) + abs(ibias_late)
+  let early = abs(vddh_early) + abs(vddl_early) + abs(ibias_early)
   let results[5 * case] = vddh_late * 1e6
   let results[5 * case + 1] = vddl_late * 1e6
   let results[5 * case + 2] = ibias_late * 1e6
@@ -115,6 +116,9 @@ while case < 2
 end
 
 * FIGURES
+* The bench lists standby_ua as_printed, because at tt and ss_cold it is under a nanoamp, which
+* signoff takes for a figure without its prefix. A sum of magnitudes cannot be negative, so the
+* sign guard that as_printed also turns off has nothing left to catch.
 setplot new
 let open_vddh_ua = results[0]
 let open_vddl_ua = results[1]

@@ -1,4 +1,6 @@
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +12,7 @@ LOAD = 10e3
 CAPACITOR = 100e-9
 PRECHARGE_SWITCH = 1.0
 HOLD = 10e-3
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "stim_channel.limits.toml"
 
 
 # STAND-IN CHANNEL
@@ -20,7 +23,8 @@ HOLD = 10e-3
 # high. With STIM_EN and BALEN both high, leak currents stand for output and return switches that
 # the interlock failed to open. interlock = 0 keeps the output current on under BALEN as well.
 # VDDH draws a standby current of its own in each balance state while STIM_EN is low. Each pin has
-# 10 fF, so that the floating pins keep their common mode when the balance switch closes.
+# 10 fF, so that the floating pins keep their common mode when the balance switch closes. A current
+# of crossing flows in at VDDH and out at VDDL, and every supply pin sources a current of sourced.
 
 STAND_IN = """\
 * stim_channel stand-in, written by tests/test_balance_benches.py
@@ -58,15 +62,20 @@ BBALANCE BALANCE REF i = v(BALANCE, REF) / ({r0} + (v(PUSH) > 0.9) * {r2} + {r1}
 BLEAKS ELEC VSS i = {sink_leak} * (v(EN) > 0.9) * (v(BAL) > 0.9) * (v(PUSH) < 0.9)
 BLEAKR VDDH REF i = {return_leak} * (v(EN) > 0.9) * (v(BAL) > 0.9) * (v(PUSH) > 0.9)
 BSTANDBY VDDH VSS i = (v(EN) < 0.9) * ((v(BAL) < 0.9) * {open_standby} + (v(BAL) > 0.9) * {balance_standby})
+BCROSSING VDDH VDDL i = {crossing}
+BSOURCEDH VSS VDDH i = {sourced}
+BSOURCEDL VSS VDDL i = {sourced}
+BSOURCEDB VSS IBIAS i = {sourced}
 .ends stim_channel
 """
 
 
 def stand_in(sink_current=FULL_SCALE, source_current=FULL_SCALE, r0=300.0, r1=0.0, r2=0.0, sink_leak=0.0,
-             return_leak=0.0, open_standby=0.0, balance_standby=0.0, interlock=True):
+             return_leak=0.0, open_standby=0.0, balance_standby=0.0, crossing=0.0, sourced=0.0, interlock=True):
     return STAND_IN.format(sink_current=sink_current, source_current=source_current, r0=r0, r1=r1, r2=r2,
                            sink_leak=sink_leak, return_leak=return_leak, open_standby=open_standby,
-                           balance_standby=balance_standby, interlock_failed=0 if interlock else 1)
+                           balance_standby=balance_standby, crossing=crossing, sourced=sourced,
+                           interlock_failed=0 if interlock else 1)
 
 
 # RESISTANCE
@@ -182,3 +191,29 @@ def test_standby_with_a_balance_switch_that_never_closes_voids_the_run(tmp_path)
 def test_standby_without_the_code_written_voids_the_run(tmp_path):
     _, figures, problems = run_deck("standby", stand_in(sink_current=0.0), tmp_path)
     assert any("code_not_written" in problem for problem in problems)
+
+
+def standby_row():
+    with open(LIMITS, "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"] if row["name"] == "standby"]
+    assert len(rows) == 1
+    return rows[0]["max"]
+
+
+def test_standby_counts_a_current_returned_through_another_pin(tmp_path):
+    # Signed, the 2 uA drawn at VDDH and returned through VDDL would add up to nothing
+    figures = clean_run("standby", stand_in(crossing=2e-6), tmp_path)
+    for case in ("open", "balance"):
+        assert figures[f"{case}_vddh_ua"] == pytest.approx(2.0, abs=1e-3)
+        assert figures[f"{case}_vddl_ua"] == pytest.approx(-2.0, abs=1e-3)
+        assert figures[f"{case}_ua"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["standby_ua"] > standby_row()
+
+
+def test_standby_counts_currents_sourced_at_every_pin(tmp_path):
+    # Signed, the figure would be -1.5 uA and meet the row's max
+    figures = clean_run("standby", stand_in(sourced=0.5e-6), tmp_path)
+    for pin in ("vddh", "vddl", "ibias"):
+        assert figures[f"open_{pin}_ua"] == pytest.approx(-0.5, abs=1e-3)
+    assert figures["standby_ua"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["standby_ua"] > standby_row()
