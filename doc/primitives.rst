@@ -78,7 +78,9 @@ Placement check
 
 Neither DRC nor LVS sees a bad pattern or a missing ring, so dogstim/placement.py reads every GDS listed in signoff/primitives.toml and judges both from the layout's own connectivity. It finds the units of each bit net through their diffusion and wiring, and fails unless each bit's centroid lies within one database unit of the centre of all thick-oxide gates. A bit of one unit off the centre slot must instead sit within one database unit of a slot next to the centre. The same check reads the MIM array of signoff/mim_array.toml (doc/mim_array.rst). It fails if the reference unit (DREF) lies in the outermost ring of slots. It also fails on any thick-oxide device that is not inside a closed guard ring of its type, with the tap and the met1 over it both closed. A device whose drain reaches a net labelled ELEC or REF must also have a second closed ring of the other type round the first. prim_elec_nfet and prim_elec_pfet exercise that rule, and so do the layouts that tests/test_placement.py draws.
 
-Six planted faults in tests/faults/ check the checks. signoff/primitives.toml plants each in a copy of the project and rebuilds.
+The check also proves the dummy gates, which LVS cannot see because it drops a shorted dummy. It reads each unit device's record back from the name of its cell (UnitDevice.name, such as pfet_w5_l2_f4_d1_c0_l) before flattening. A dummy is a gate over diffusion whose poly is one net with the diffusion on both its sides. A device whose record has dummies fails unless that many dummies stand at each end of its finger row, in the unit cell's own frame, and its diffusion holds the record's count of gates. A thick-oxide device that lies in no unit device cell fails too, because its record cannot be read.
+
+Seven planted faults in tests/faults/ check the checks. signoff/primitives.toml plants each in a copy of the project and rebuilds.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +106,11 @@ Six planted faults in tests/faults/ check the checks. signoff/primitives.toml pl
    * - route_via_missing
      - the router's via1 left out where a route changes layer, with both landings kept
      - lvs, on prim_route
+   * - dummy_gate_removed
+     - the left dummy gate of prim_pfet's unit device and its poly contact left out
+     - the placement check
 
-With ring_gap applied, a scratch run of signoff's drc and lvs checks on prim_mirror_edge, prim_nfet, prim_pfet and prim_ring_n passed, as the fault found in issue 10 did. Only the placement check catches it.
+With ring_gap applied, a scratch run of signoff's drc and lvs checks on prim_mirror_edge, prim_nfet, prim_pfet and prim_ring_n passed. Only the placement check catches it.
 
 Router
 ------

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -48,6 +49,20 @@ class UnitDevice:
         length = f"{self.length:g}".replace(".", "p")
         return (f"{self.kind}fet_w{width}_l{length}_f{self.fingers}_d{self.dummies}"
                 f"_c{self.contact_rows}_{self.gate_side[0]}")
+
+
+# KLayout appends $1, $2 and so on to a second cell of the same name in one layout
+CELL_NAME = re.compile(r"([np])fet_w(\d+(?:p\d+)?)_l(\d+(?:p\d+)?)_f(\d+)_d(\d+)_c(\d+)_([lr])(?:\$\d+)?")
+
+
+def record_of(cell_name):
+    """The parameter record that UnitDevice.name wrote into a cell name, or None for any other cell."""
+    found = CELL_NAME.fullmatch(cell_name)
+    if found is None:
+        return None
+    kind, width, length, fingers, dummies, rows, side = found.groups()
+    return UnitDevice(kind, float(width.replace("p", ".")), float(length.replace("p", ".")), int(fingers),
+                      int(dummies), int(rows), "left" if side == "l" else "right")
 
 
 def check(params):

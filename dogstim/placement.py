@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dogstim import technology as tech
+from dogstim.device import record_of
 
 # CONNECTIVITY
 # Source and drain ("sd") are diffusion less poly, so a gate never joins its own source to its drain.
@@ -50,6 +51,16 @@ class Ring:
 
 
 @dataclass
+class Record:
+    """A unit device cell placed in the layout, its parameters read back from the cell's name."""
+
+    name: str
+    params: object
+    trans: db.ICplxTrans
+    diffusion: db.Box
+
+
+@dataclass
 class Device:
     diffusion: db.Region
     kind: str
@@ -82,6 +93,7 @@ class Result:
     cell: str
     devices: int = 0
     mim_units: int = 0
+    dummied: int = 0
     findings: list = field(default_factory=list)
     centres: dict = field(default_factory=dict)
     centroids: dict = field(default_factory=dict)
@@ -119,16 +131,33 @@ def read_cell(path, name):
         raise PlacementError(f"{path} holds top cell {tops[0].name}, not {name}")
     if abs(layout.dbu - tech.DBU_UM) > 1e-12:
         raise PlacementError(f"{path} has a database unit of {layout.dbu} um, expected {tech.DBU_UM} um")
+    records = unit_records(layout, tops[0])
     tops[0].flatten(True)
-    return Connectivity(layout, tops[0])
+    return Connectivity(layout, tops[0], records)
+
+
+def unit_records(layout, top):
+    """Every placed unit device cell, with its diffusion box in the top cell's coordinates."""
+    diff = layout.layer(*tech.LAYERS["diff"])
+    records = []
+    found = db.RecursiveInstanceIterator(layout, top)
+    while not found.at_end():
+        cell = found.inst_cell()
+        params = record_of(cell.name)
+        if params is not None:
+            trans = found.trans() * found.inst_trans()
+            records.append(Record(cell.name, params, trans, cell.bbox_per_layer(diff).transformed(trans)))
+        found.next()
+    return records
 
 
 class Connectivity:
     """Nets, gates, devices and rings of one flattened cell, found from its geometry alone."""
 
-    def __init__(self, layout, top):
+    def __init__(self, layout, top, records=()):
         self.layout = layout
         self.top = top
+        self.records = list(records)
 
         # NETS
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -186,6 +215,11 @@ class Connectivity:
 
     def region(self, name):
         return db.Region(self.top.begin_shapes_rec(self.index(name))).merged()
+
+    def net_of(self, layer, polygon):
+        """The net of a rectangle's centre on a layer, or None where nothing connects there."""
+        net = self.extractor.probe_net(self.layers[layer], polygon.bbox().center())
+        return None if net is None else net.cluster_id
 
     def read_labels(self):
         labels = {}
@@ -505,6 +539,49 @@ def check_rings(cell, electrodes, result):
                                    f"closed {other} ring around its {own} guard ring")
 
 
+# DUMMY GATES
+# A dummy is a gate over diffusion whose poly is one net with the diffusion on both its sides, so a
+# real finger never counts, whatever its gate is tied to. Ends are those of the unit cell as drawn.
+
+def check_dummies(cell, result):
+    for device in cell.devices:
+        records = [record for record in cell.records
+                   if not device.diffusion.interacting(db.Region(record.diffusion)).is_empty()]
+        if len(records) != 1:
+            result.findings.append(f"thick-oxide device at {device.position()} lies in {len(records)} unit device "
+                                   f"cells, so its dummy gates cannot be judged")
+            continue
+        record = records[0]
+        dummies = record.params.dummies
+        if not dummies:
+            continue
+
+        # FINGER ROW
+        back = record.trans.inverted()
+        gates = sorted(cell.gates.interacting(device.diffusion).each(),
+                       key=lambda gate: (back * gate.bbox().center()).x)
+        strips = cell.layers["sd"] & device.diffusion
+        ties = [is_dummy(cell, gate, strips) for gate in gates]
+        expected = record.params.fingers + 2 * dummies
+        label = f"{device.kind} {record.name} at {device.position()}"
+        for end, outermost in (("left", ties[:dummies]), ("right", ties[::-1][:dummies])):
+            missing = dummies - sum(outermost)
+            if missing:
+                result.findings.append(f"{label} lacks {plural(missing, 'dummy gate')} at its {end} end")
+        if len(gates) != expected:
+            result.findings.append(f"{label} has {plural(len(gates), 'gate')} over its diffusion, where its record "
+                                   f"gives {plural(record.params.fingers, 'finger')} and "
+                                   f"{plural(dummies, 'dummy gate')} at each end")
+        elif all(ties[:dummies] + ties[::-1][:dummies]):
+            result.dummied += 1
+
+
+def is_dummy(cell, gate, strips):
+    poly = cell.net_of("poly", gate)
+    sides = [cell.net_of("sd", strip) for strip in strips.interacting(db.Region(gate)).each()]
+    return poly is not None and bool(sides) and all(side == poly for side in sides)
+
+
 # CELLS
 
 def check_cell(name, path, centroid_nets=(), electrodes=ELECTRODES, core_nets=()):
@@ -518,6 +595,7 @@ def check_cell(name, path, centroid_nets=(), electrodes=ELECTRODES, core_nets=()
         if core_nets:
             check_core(cell, core_nets, result)
         check_rings(cell, electrodes, result)
+        check_dummies(cell, result)
     except PlacementError as error:
         result.findings.append(str(error))
     except Exception as error:
@@ -584,6 +662,8 @@ def main(argv=None):
         result = check_cell(name, path, groups.get(name, ()), electrodes, cores.get(name, ()))
         if result.passed:
             counts = [plural(result.devices, "thick-oxide device")]
+            if result.dummied:
+                counts.append(f"{result.dummied} with dummy gates at both ends")
             if result.mim_units:
                 counts.append(plural(result.mim_units, "MIM unit"))
             centred = len(result.offsets) - len(result.beside)

@@ -14,13 +14,19 @@ PARAMETER = re.compile(r"\b(\w+)=(\S+)")
 
 # READING
 
-def read_flat(path):
+def read(path):
+    """The layout with its hierarchy, so that the unit device cells keep the names of their records."""
     layout = db.Layout()
     layout.read(str(path))
     tops = layout.top_cells()
     if len(tops) != 1:
         raise ValueError(f"{path} holds {len(tops)} top cells, expected one")
-    tops[0].flatten(True)
+    return layout
+
+
+def read_flat(path):
+    layout = read(path)
+    layout.top_cell().flatten(True)
     return layout
 
 

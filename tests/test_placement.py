@@ -4,12 +4,15 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from dogstim import placement
+from dataclasses import replace
+
+from dogstim import device, placement
 from dogstim import technology as tech
-from dogstim.layout import grown
+from dogstim.device import unit_device
+from dogstim.layout import Drawing, grown, new_layout
 from dogstim.placement import check_cell
-from placement_layouts import (RING_WIDTH, SLOT_SPACE, cut_met1_between_contacts, cut_ring, draw_array, erase,
-                               label, reference_array, remove_column, ringed_device, shapes, write)
+from placement_layouts import (RING_WIDTH, SLOT_SPACE, UNIT, DrawnDevice, cut_met1_between_contacts, cut_ring,
+                               draw_array, erase, label, reference_array, remove_column, ringed_device, shapes, write)
 
 # The core holds C on the centre slot and the pairs A and B point-symmetric around it, inside a
 # ring of dummies
@@ -377,6 +380,114 @@ def test_electrode_names_come_from_the_command_line(tmp_path, capsys):
     assert lines[-1] == "PLACEMENT FAIL"
 
 
+# DUMMY GATES
+# Gates of the test unit (2 fingers, 1 dummy a side, L = 0.5 um) count from the left of its cell.
+
+UNIT_CELL = "nfet_w1_l0p5_f2_d1_c0_l"
+DEVICE = "NMOS nfet_w1_l0p5_f2_d1_c0_l at (1.750, 0.500) um"
+GATE_STACK = ["poly", "licon", "npc", "li", "mcon"]
+
+
+def gate_band(index, length=500):
+    left = device.STRIP + index * (length + device.STRIP)
+    return db.Box(left, -10000, left + length, 10000)
+
+
+def drop_from_unit(drawn, index, layers=GATE_STACK, cell=UNIT_CELL, length=500):
+    """Erase the shapes of one gate's column from the unit device cell, on the given layers."""
+    unit = drawn.layout.cell(cell)
+    band = gate_band(index, length)
+    for name in layers:
+        target = unit.shapes(drawn.layout.layer(*tech.LAYERS[name]))
+        for shape in [shape for shape in target.each() if shape.bbox().inside(band)]:
+            target.erase(shape)
+
+
+def test_both_dummies_present_pass(tmp_path):
+    result = run(ringed_device("n", ("p",)), tmp_path)
+    assert result.findings == []
+    assert result.dummied == 1
+
+
+@pytest.mark.parametrize("index, end", [(0, "left"), (3, "right")])
+def test_missing_dummy_fails(tmp_path, index, end):
+    drawn = ringed_device("n", ("p",))
+    drop_from_unit(drawn, index)
+    assert run(drawn, tmp_path).findings == [
+        f"{DEVICE} lacks 1 dummy gate at its {end} end",
+        f"{DEVICE} has 3 gates over its diffusion, where its record gives 2 fingers and 1 dummy gate at each end"]
+
+
+@pytest.mark.parametrize("index, end", [(0, "left"), (3, "right")])
+def test_untied_dummy_fails(tmp_path, index, end):
+    # The poly still crosses the diffusion, but without its contact it floats
+    drawn = ringed_device("n", ("p",))
+    drop_from_unit(drawn, index, ["licon"])
+    assert run(drawn, tmp_path).findings == [f"{DEVICE} lacks 1 dummy gate at its {end} end"]
+
+
+def test_ends_are_those_of_the_unit_cell(tmp_path):
+    # Mirrored about the y axis, the unit's left dummy lands on the right of the top cell
+    drawn = ringed_device("n", ("p",))
+    drop_from_unit(drawn, 0)
+    for item in drawn.top.each_inst():
+        item.transform(db.Trans(db.Trans.M90))
+    assert check_dummy_findings(drawn, tmp_path) == [
+        f"{DEVICE.replace('(1.750', '(-1.750')} lacks 1 dummy gate at its left end",
+        f"{DEVICE.replace('(1.750', '(-1.750')} has 3 gates over its diffusion, where its record gives 2 fingers "
+        f"and 1 dummy gate at each end"]
+
+
+def test_two_dummies_a_side(tmp_path):
+    params = replace(UNIT, dummies=2)
+    layout = new_layout()
+    top = layout.create_cell("double")
+    draw = Drawing(layout, top)
+    draw.place(unit_device(params, layout=layout).cell)
+    draw.box("hvi", grown(top.bbox(), tech.HVI_ENCLOSE))
+    drawn = DrawnDevice(layout, top, None, [])
+    assert check_dummy_findings(drawn, tmp_path) == []
+
+    drop_from_unit(drawn, 0, cell=params.name)
+    label = f"NMOS {params.name} at (2.550, 0.500) um"
+    assert check_dummy_findings(drawn, tmp_path) == [
+        f"{label} lacks 1 dummy gate at its left end",
+        f"{label} has 5 gates over its diffusion, where its record gives 2 fingers and 2 dummy gates at each end"]
+
+
+def check_dummy_findings(drawn, folder):
+    """The findings of the dummy check alone, on a unit drawn without rings."""
+    return [finding for finding in run(drawn, folder).findings if "guard ring" not in finding]
+
+
+def test_device_without_dummies_in_its_record_is_not_held_to_them(tmp_path):
+    drawn = ringed_device("n", ("p",))
+    unit = drawn.layout.cell(UNIT_CELL)
+    unit.name = replace(UNIT, dummies=0).name
+    assert run(drawn, tmp_path).findings == []
+
+
+@pytest.mark.parametrize("name", ["unit", "nfet_w1_l0p5_f2_d1_c0"])
+def test_device_outside_any_unit_cell_fails(tmp_path, name):
+    drawn = ringed_device("n", ("p",))
+    drawn.layout.cell(UNIT_CELL).name = name
+    assert run(drawn, tmp_path).findings == [
+        "thick-oxide device at (1.750, 0.500) um lies in 0 unit device cells, so its dummy gates cannot be judged"]
+
+
+def test_built_cell_with_a_dropped_dummy_fails(written_cell, tmp_path):
+    # The same edit as the dummy_gate_removed fault, on prim_pfet's unit at L = 2 um
+    generated, _ = written_cell("prim_pfet")
+    layout = db.Layout()
+    layout.assign(generated.layout)
+    drawn = DrawnDevice(layout, layout.cell("prim_pfet"), None, [])
+    assert run(drawn, tmp_path).dummied == 1
+
+    drop_from_unit(drawn, 0, cell="pfet_w5_l2_f4_d1_c0_l", length=2000)
+    assert run(drawn, tmp_path).findings[0] == (
+        "PMOS pfet_w5_l2_f4_d1_c0_l at (7.050, 2.500) um lacks 1 dummy gate at its left end")
+
+
 # BROKEN INPUT
 
 def test_missing_gds_fails(tmp_path):
@@ -420,7 +531,7 @@ def test_broken_cell_fails_the_run(tmp_path, capsys):
     (tmp_path / "garbled.gds").write_bytes(random.Random(1302).randbytes(2048))
     code, lines = main(capsys, write_config(tmp_path, ["ringed", "garbled", "absent"]))
     assert code == 1
-    assert lines[0] == "ringed: PASS, 1 thick-oxide device"
+    assert lines[0] == "ringed: PASS, 1 thick-oxide device, 1 with dummy gates at both ends"
     assert lines[1] == "garbled: FAIL, 1 finding"
     assert lines[2].startswith("garbled: cannot read ")
     assert lines[3] == "absent: FAIL, 1 finding"
@@ -476,7 +587,7 @@ def test_centred_array_passes_from_the_command_line(tmp_path, capsys):
     write(draw_array(CORE), tmp_path)
     code, lines = main(capsys, write_config(tmp_path, ["array"]), "--centroid", "array=A,B,C")
     assert code == 0
-    assert lines == ["array: PASS, 25 thick-oxide devices, 3 centroids within 1 dbu", "PLACEMENT PASS"]
+    assert lines == ["array: PASS, 25 thick-oxide devices, 25 with dummy gates at both ends, 3 centroids within 1 dbu", "PLACEMENT PASS"]
 
 
 def test_core_failure_prints_cell_and_slot(tmp_path, capsys):
@@ -491,7 +602,7 @@ def test_core_passes_from_the_command_line(tmp_path, capsys):
     write(reference_array(*TALL, [(1, 3)]), tmp_path)
     code, lines = main(capsys, write_config(tmp_path, ["array"]), "--core", "array=DREF")
     assert code == 0
-    assert lines == ["array: PASS, 15 thick-oxide devices, 1 core net clear of the outer ring", "PLACEMENT PASS"]
+    assert lines == ["array: PASS, 15 thick-oxide devices, 15 with dummy gates at both ends, 1 core net clear of the outer ring", "PLACEMENT PASS"]
 
 
 # EXISTING CELLS

@@ -2,9 +2,11 @@ import klayout.db as db
 import pytest
 
 from dogstim.placement import check_cell
-from geometry import DIFF, MET1, TAP, erase, read_flat, region
+from geometry import DIFF, MET1, TAP, erase, read, region
 
 RINGS = ["prim_ring_p", "prim_ring_n"]
+NWELL = (64, 20)
+HVI = (75, 20)
 GAP = 100
 
 
@@ -29,13 +31,13 @@ def findings(layout, name, tmp_path):
 @pytest.mark.parametrize("name", RINGS)
 def test_ring_cells_are_closed(written_cell, name, tmp_path):
     _, path = written_cell(name)
-    assert findings(read_flat(path), name, tmp_path) == []
+    assert findings(read(path), name, tmp_path) == []
 
 
 @pytest.mark.parametrize("name", RINGS)
 def test_gap_in_tap_opens_ring(written_cell, name, tmp_path):
     _, path = written_cell(name)
-    layout = read_flat(path)
+    layout = read(path)
     erase(layout, TAP, side_gap(layout))
     found = findings(layout, name, tmp_path)
     assert len(found) == 1 and "its tap is open or missing" in found[0]
@@ -44,7 +46,7 @@ def test_gap_in_tap_opens_ring(written_cell, name, tmp_path):
 @pytest.mark.parametrize("name", RINGS)
 def test_gap_in_met1_opens_ring(written_cell, name, tmp_path):
     _, path = written_cell(name)
-    layout = read_flat(path)
+    layout = read(path)
     erase(layout, MET1, side_gap(layout))
     found = findings(layout, name, tmp_path)
     assert len(found) == 1 and "the met1 over its tap is open" in found[0]
@@ -52,16 +54,20 @@ def test_gap_in_met1_opens_ring(written_cell, name, tmp_path):
 
 @pytest.mark.parametrize("name", RINGS)
 def test_device_outside_ring_is_reported(written_cell, name, tmp_path):
+    # A second copy of the unit device cell, with the well and thick-oxide markers of the top cell
+    # around it, beside the ring
     _, path = written_cell(name)
-    layout = read_flat(path)
+    layout = read(path)
+    top = layout.top_cell()
     inside = region(layout, DIFF).bbox()
-    outer = layout.top_cell().bbox()
-    shift = outer.right - inside.left + 2000
-    for layer in [(65, 20), (66, 20), (93, 44), (94, 20), (75, 20), (64, 20)]:
+    shift = top.bbox().right - inside.left + 2000
+    unit = next(top.each_inst())
+    top.insert(db.CellInstArray(unit.cell_index, db.Trans(shift, 0) * unit.trans))
+    for layer in [NWELL, HVI]:
         index = layout.find_layer(*layer)
         if index is None:
             continue
-        shapes = layout.top_cell().shapes(index)
+        shapes = top.shapes(index)
         moved = db.Region(shapes) & db.Region(inside.enlarged(400, 400))
         shapes.insert(moved.moved(shift, 0))
     found = findings(layout, name, tmp_path)
