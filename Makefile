@@ -14,10 +14,10 @@ build/gds/%.gds build/spice/%.spice: cells/%.py $(SOURCES)
 # STUDIES AND OWN CHECKS
 
 sizing:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.sizing --out build/sizing
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.sizing_report --out build/sizing
 
 check-sizing:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.sizing --out build/sizing --check
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.sizing_report --out build/sizing --check
 
 check-placement: all
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.placement signoff/primitives.toml \

@@ -1,11 +1,9 @@
-import argparse
 import math
 import os
 import re
 import shutil
 import statistics
 import subprocess
-import sys
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +12,6 @@ from dogstim import unit_sizing
 from dogstim.device import UnitDevice, unit_device
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-COMMAND = "python -m dogstim.sizing"
 
 # OPERATING POINT
 # The unit's drain sits at its allotment in the headroom table of the channel plan (Budgets),
@@ -738,49 +735,3 @@ def seed_table(candidates, mirror_results):
                                if result["sigma"] is not None),
         "the m=2 comparison": sorted(MULTIPLIER_SEEDS.values()),
     }
-
-
-# COMMAND
-
-def run_study(out, jobs, repository=REPOSITORY):
-    from dogstim import sizing_report
-
-    summary = study(Path(out), jobs)
-    return sizing_report.write_outputs(summary, Path(repository))
-
-
-def check_study(out, jobs, repository=REPOSITORY):
-    """Run the study and compare its texts with the committed files, one line a file, writing nothing."""
-    from dogstim import sizing_report
-
-    summary = study(Path(out), jobs)
-    return sizing_report.check_outputs(summary, Path(repository))
-
-
-def main(argv=None, repository=REPOSITORY):
-    parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--jobs", type=int, default=min(os.cpu_count() or 1, 4))
-    parser.add_argument("--out", default="build/sizing")
-    parser.add_argument("--check", action="store_true")
-    args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
-    try:
-        if args.check:
-            lines, same = check_study(args.out, args.jobs, repository)
-        else:
-            lines, same = run_study(args.out, args.jobs, repository), True
-    except (StudyError, unit_sizing.SizingFileError) as error:
-        print(f"sizing: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0 if same else 1
-
-
-if __name__ == "__main__":
-    # Run main from the module dogstim.sizing rather than from __main__, so that dogstim.sizing_report
-    # raises the same StudyError that main catches
-    from dogstim import sizing
-
-    sys.exit(sizing.main())

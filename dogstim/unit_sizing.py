@@ -73,7 +73,7 @@ def load(path=PARAMETERS):
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise SizingFileError(f"{path}: missing, run python -m dogstim.sizing to write it") from None
+        raise SizingFileError(f"{path}: missing, run make sizing to write it") from None
     return load_text(text, path)
 
 

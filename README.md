@@ -60,7 +60,7 @@ Each generator returns the drawn cell with its pins and the SPICE subcircuit mad
 
 | Part | File | Judges |
 |---|---|---|
-| sizing study | dogstim/sizing.py | the unit source and PMOS mirror sizes from a Monte Carlo of the kit's mismatch models |
+| sizing study | dogstim/sizing.py, dogstim/sizing_report.py | the unit source and PMOS mirror sizes from a Monte Carlo of the kit's mismatch models |
 | placement check | dogstim/placement.py | each bit's centroid in the built GDS of a transistor or MIM array, a closed guard ring of the right type around every thick-oxide device, and a dummy gate at each end of every unit device whose record has dummies |
 | channel measurement | benches/measure.py, dogstim/measure.py | full scale, DNL, INL and net charge recomputed from the raw currents that code_sweep and biphasic write, apart from the decks' own lines |
 | router bench | dogstim/router_bench.py | that a routable field of the channel's size, 60 nets of two to six pins, routes completely |
