@@ -119,6 +119,7 @@ def checkout(repository, tmp_path):
     """The Makefile, cells and package copied to a scratch folder, so that make never writes into the repository."""
     skip = shutil.ignore_patterns("__pycache__")
     shutil.copy(repository / "Makefile", tmp_path / "Makefile")
+    shutil.copy(repository / "pyproject.toml", tmp_path / "pyproject.toml")
     shutil.copytree(repository / "cells", tmp_path / "cells", ignore=skip)
     shutil.copytree(repository / "dogstim", tmp_path / "dogstim", ignore=skip)
     return tmp_path

@@ -7,13 +7,13 @@ DOGSTIM is a Python library of klayout.db generators for the SKY130 thick-oxide 
 On a fresh machine, from the repository's root:
 
 ```
-make        # builds every GDS and netlist into build/
-make test   # runs the unit tests, the placement check and both signoff runs, and prints the pending list
+make        # installs what is missing, then builds every GDS and netlist into build/
+make test   # runs the unit tests, the placement check and the three signoff runs, and prints the pending list
 ```
 
-`make test` needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under `PDK_ROOT`. The package itself needs Python 3.11 and klayout from PyPI (`pip install -e ".[test]"` adds pytest). `.ci/run` does both and calls `make test`.
+The package needs Python 3.11 with klayout and pytest from PyPI. The first target that needs them runs `pip install -e ".[test]"` unless both already import. `make test` also needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under `PDK_ROOT`. `.ci/run` checks for those tools and calls `make test`.
 
-Two more targets serve the design work.
+Three more targets serve the design work.
 
 | Target | Does |
 |---|---|
