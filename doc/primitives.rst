@@ -110,7 +110,7 @@ Seven planted faults in tests/faults/ check the checks. signoff/primitives.toml 
      - the left dummy gate of prim_pfet's unit device and its poly contact left out
      - the placement check
 
-With ring_gap applied, a scratch run of signoff's drc and lvs checks on prim_mirror_edge, prim_nfet, prim_pfet and prim_ring_n passed. Only the placement check catches it.
+With ring_gap applied, a scratch run of signoff's drc and lvs checks on prim_mirror_edge, prim_nfet, prim_pfet and prim_ring_n passed. Only the placement check catches it. With dummy_gate_removed applied to a copy of 7b7baf1, ``signoff run signoff/primitives.toml --only drc,lvs`` passed on all eleven cells, so that fault too is the placement check's alone.
 
 Router
 ------

@@ -33,23 +33,17 @@ Normal operation
 
 The eight control bits pass dlrtp_1 latches that LE opens and RESET_B clears. hd gates at VDDL decode them. ACT is STIM_EN and not BALEN, the sink request is ACT and not CH_PUSH, and the source request is ACT and CH_PUSH. Each amplitude bit reaches its level shifter only while ACT is high, so that no shifter conducts in standby.
 
-IBIAS enters through a series switch into the reference unit of prim_cc_array under a replica cascode (4 um at L = 1 um, 1/31 of the output cascode). The top of that stack is VBN, the gate of all 31 units. Unit-size sinks on VBN feed a PMOS diode, whose copies set VCN (a diode of 1 um at L = 8 um) and VCN2 (two stacked diodes of 1 um at L = 3 um). A second unit-size sink feeds the PMOS diode (1 um at L = 4 um) that sets VCP.
+Each level shifter but the one for BALEN is a ratioed stage without a latch, an NMOS of 4 um driven at VDDL against a PMOS load of 0.42 um at L = 20 um, followed by two 5 V inverters. With VDDL missing or lost the input is low and the load holds the switch open. This default needs none of the weak always-on devices of the plan, which at about 100 nA with the gate at VDDH would need an L of several millimetres by a square-law estimate with the units' transconductance, or a bias that draws current in standby. The load draws 4.2 to 4.5 uA, and only while its switch is on. Off, the shifter draws 0.03 to 1.2 nA (a plain ngspice check of one shifter at tt, ss_cold and ff_hot).
 
-Each bit's drain goes to a steering pair scaled with its weight (1 um at L = 0.5 um a unit). A bit that is on joins the cascode source CS, and a bit that is off joins DUMP, which a dummy cascode at VCN holds near CS. The sink cascode and the mirror-input cascode (124 um at L = 1 um each) share CS, and their gates switch between VCN and VSS. The upper sink cascode (62 um at L = 1 um) at VCN2 sits between the sink cascode and ELEC. The mirror-input cascode feeds prim_mirror_p, whose output cascode gate switches between VCP and VDDH. An upper PMOS cascode (100 um at L = 1 um) with its gate at VCN sits between the mirror's output and ELEC.
+IBIAS enters through a series switch into the reference unit of prim_cc_array under a replica cascode (4 um at L = 1 um, 1/31 of the output cascode). The top of that stack is VBN, the gate of all 31 units. Unit-size sinks on VBN feed a PMOS diode, whose copies set VCN (a diode of 1 um at L = 8 um) and VCN2 (two stacked diodes of 1 um at L = 3 um). The VCN2 diodes are 3 um long rather than 1 um, so that the upper sink cascode carries less voltage at low codes and with it less bulk current. A second unit-size sink feeds the PMOS diode (1 um at L = 4 um) that sets VCP.
 
-The REF return switches are a PMOS of 60 um and an NMOS of 20 um, both at L = 0.5 um. The balance switch is a transmission gate between ELEC and REF, an NMOS of 10 um and a PMOS of 20 um at L = 0.5 um. BAL reaches it through a cross-coupled shifter (latching_shifter), which an hd inverter feeds with BAL's complement.
+Each bit's drain goes to a steering pair scaled with its weight (1 um at L = 0.5 um a unit). A bit that is on joins the cascode source CS, and a bit that is off joins DUMP, which a dummy cascode at VCN holds near CS. The sink cascode and the mirror-input cascode (124 um at L = 1 um each) share CS, and their gates switch between VCN and VSS. They are this wide so that their Vgs moves little with code, which keeps the systematic INL low. The upper sink cascode (62 um at L = 1 um) at VCN2 sits between the sink cascode and ELEC.
 
-Changes from the plan
----------------------
+The mirror-input cascode feeds prim_mirror_p, whose output cascode gate switches between VCP and VDDH. The mirror generator has separate ports for the two cascode gates (CASC, CASCOUT) so that the channel can switch the output cascode alone, and the mirror_p bench ties them together. An upper PMOS cascode (100 um at L = 1 um) with its gate at VCN sits between the mirror's output and ELEC, as the upper NMOS cascode does on the sink side, because without it the mirror's output cascode carries almost all of VDDH at 0 Ohm and its bulk current moves the source current past the 2% load row (doc/design_review.rst, row R5). The two output paths are not break-before-make, because an overlap during a reversal can only share the DAC current between them, as the settling bench's reversal figures show.
 
-- The level shifters have no latch. Each is a ratioed stage, an NMOS of 4 um driven at VDDL against a PMOS load of 0.42 um at L = 20 um, followed by two 5 V inverters. With VDDL missing or lost the input is low and the load holds the switch open, so the shifter has a default state without the weak always-on devices of the plan. By a square-law estimate with the units' transconductance, a weak device of about 100 nA with its gate at VDDH needs an L of several millimetres, and any bias that makes it shorter draws current in standby. The load draws 4.2 to 4.5 uA, and only while its switch is on. Off, the shifter draws 0.03 to 1.2 nA (a plain ngspice check of one shifter at tt, ss_cold and ff_hot).
-- The BALEN shifter is cross-coupled instead, because balance is held between pulses, most of an implant's time, and a ratioed load would draw its current all that while. Two pull-downs of 4 um driven at VDDL flip a pair of PMOS loads of 0.42 um at L = 1 um, and the stage draws no current in either state. Without VDDL both pull-downs are off and the pair keeps or takes either state. Both are safe, since the output and return switches stay open without VDDL.
-- The REF return switches are break-before-make by feedback. The NMOS return's gate rises only once the PMOS return's gate is high, and the PMOS return's gate falls only once the NMOS return's gate is low, whatever the delays of the shifters.
-- The two output paths are not break-before-make. An overlap during a reversal can only share the DAC current between them, and the settling bench's reversal figures show its effect.
-- An upper PMOS cascode at VCN sits between the mirror and ELEC, as the upper NMOS cascode does on the sink side. Without it the mirror's output cascode carried 4.9 V at 0 Ohm, and its bulk current moved the source current by 3.5% to 6.6% in load_sweep against the 2% row.
-- VCN2 comes from two diodes at L = 3 um rather than L = 1 um, which gave 2.7 V at tt. The upper sink cascode then carries less voltage at low codes, and its bulk current fell from 2.55 uA to 0.17 uA at ff_hot.
-- The output cascodes are 124 um wide, twice the first choice, so that their Vgs moves less with code. The systematic INL fell from 0.07 to 0.05 LSB sinking and from 0.08 to 0.06 LSB sourcing.
-- The PMOS mirror generator gained separate ports for the two cascode gates (CASC, CASCOUT), so that the channel can switch the output cascode alone. The mirror_p bench ties them together.
+The REF return switches are a PMOS of 60 um and an NMOS of 20 um, both at L = 0.5 um. They are break-before-make by feedback, so that one opens before the other closes whatever the delays of the shifters. The NMOS return's gate rises only once the PMOS return's gate is high, and the PMOS return's gate falls only once the NMOS return's gate is low.
+
+The balance switch is a transmission gate between ELEC and REF, an NMOS of 10 um and a PMOS of 20 um at L = 0.5 um. Its shifter is cross-coupled (latching_shifter) rather than ratioed, because balance is held between pulses, most of an implant's time, and a ratioed load would draw its current all that while. An hd inverter gives BAL's complement, and two pull-downs of 4 um driven at VDDL by BAL and its complement flip a pair of PMOS loads of 0.42 um at L = 1 um, so the stage draws no current in either state. Without VDDL both pull-downs are off and the pair keeps or takes either state, which is safe because the output and return switches stay open without VDDL.
 
 Benches
 -------
@@ -68,7 +62,7 @@ Benches
    * - settling
      - transient, code 0 to 31 in each direction, then a CH_PUSH reversal each way at code 31
    * - standby
-     - transient, code 31 and STIM_EN written, then STIM_EN low, once with BALEN low and once with BALEN written high, currents at the channel's own pins
+     - transient, code 31 and STIM_EN written, then STIM_EN low, once with BALEN low and once with BALEN written high, the magnitudes of the currents at the channel's own pins added
    * - powerup
      - transient, VDDH ramped alone, VDDL first with RESET_B low, and VDDL lost during a pulse, from the stimulating state
    * - balance
@@ -199,6 +193,6 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - 2,273
      - 4,504
 
-In the standby row the case with balance held read 0.00086, 0.00046 and 0.021 uA, and the case with balance open 0.00088, 0.00046 and 0.021 uA, at tt, ss_cold and ff_hot.
+In the standby row the case with balance held read 0.00086, 0.00046 and 0.021 uA, and the case with balance open 0.00088, 0.00046 and 0.021 uA, at tt, ss_cold and ff_hot. Every pin current of both cases flows into the channel, so the sum of the pins' magnitudes gives the same figures as the signed sum did. ``signoff sim signoff/stim_channel.toml standby --corner`` at each corner, with the deck of 98fe961, read the same pin currents and figures to the five digits printed.
 
 The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.278 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.228 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all, and mean plus 3 sigma reads -52.8%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
