@@ -95,7 +95,7 @@ Faults
 Results
 -------
 
-These figures come from ``signoff run signoff/mim_array.toml`` inside .ci/run of issue 9, on a clean clone with 2 cores, on the extracted netlist with RC parasitics. The run ended SIGNOFF PASS with both faults caught. Under the mim_short_unit fault the weight row read 0.087 to 0.090 LSB.
+These figures come from ``signoff run signoff/mim_array.toml`` inside .ci/run at 90c5f34, on a clean clone with 2 cores, on the extracted netlist with RC parasitics. The run ended SIGNOFF PASS with both faults caught. Under the mim_short_unit fault the weight row read 0.087 to 0.090 LSB.
 
 .. list-table::
    :header-rows: 1

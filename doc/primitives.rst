@@ -50,7 +50,7 @@ Every device is drawn as vertical poly fingers on one diffusion, with a dummy fi
 
 The mirror's input column holds the input device under its cascode, and the output column the same. A met1 link at the shared height of the two bars joins each mirror device's drain to its cascode's source. The gates of both mirror devices join IN across the gap between the columns, and the input cascode's drain reaches that join through met2.
 
-The PMOS mirror devices are the size that the sizing study chose, 16 fingers of 10 um at L = 3 um. The study keeps wide pfet_g5v0d10v5 fingers out of L of 1.5 to 2.5 um, where the kit's model gives a bulk current of several percent of the drain current (doc/design_review.rst, row R1). Issue 2 drew the mirror at L = 6 um, whose Vdsat of 1.01 V at ff_hot does not fit the 0.60 V that the headroom table of the channel plan allots to the mirror (row R3).
+The PMOS mirror devices are the size that the sizing study chose, 16 fingers of 10 um at L = 3 um. The study keeps wide pfet_g5v0d10v5 fingers out of L of 1.5 to 2.5 um, where the kit's model gives a bulk current of several percent of the drain current (doc/design_review.rst, row R1). At L = 6 um the mirror's Vdsat of 1.01 V at ff_hot would not fit the 0.60 V that the headroom table of the channel plan allots to the mirror (row R3).
 
 The electrode cells carry the second ring that the channel plan (Power and substrate) gives every device whose drain reaches ELEC or REF. The second ring is of the other type. An N+ second ring sits in an N-well ring of its own, so the NMOS inside stays on the substrate.
 
@@ -137,7 +137,7 @@ The router cannot yet do the following.
 - It treats met1 and met2 as obstacles, but not the via1 and mcon cuts already drawn in the layout.
 - Its cost counts track steps and vias only, not resistance or coupling, and the resistance it reports is the worst path from the first pin, not a tree model for timing.
 
-The figures below come from ``make bench-router`` inside .ci/run of issue 8, on a clean clone pinned to 2 cores.
+The figures below come from ``make bench-router`` inside .ci/run at d643cb9, on a clean clone pinned to 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -198,14 +198,14 @@ The route report of prim_route, from the same build, gives these nets.
 Benches
 -------
 
-benches/mirror_n.sp and benches/mirror_p.sp feed 248 uA into IN from an ideal source and hold OUT at VDDH / 2. CASC comes from an ideal 50 uA into one diode-connected device of the same kind. The NMOS diode (W = 1 um, L = 1.25 um) puts the mirror devices about 0.3 V above Vdsat at every corner. The PMOS diode (W = 1.5 um, L = 1.3 um) puts them about 0.4 V above Vdsat and leaves the input cascode, whose source-gate voltage grows with body effect, at least 0.5 V of source-drain voltage. The diode of issue 2 (W = 1 um) left that cascode in triode with the smaller source-gate voltage of the L = 3 um mirror, which gave a ratio error of 0.35% at ff_hot in a `signoff sim` run. The decks print ratio_err_pct from the operating point and rout_mohm from a 1 Hz AC run at the output.
+benches/mirror_n.sp and benches/mirror_p.sp feed 248 uA into IN from an ideal source and hold OUT at VDDH / 2. CASC comes from an ideal 50 uA into one diode-connected device of the same kind. The NMOS diode (W = 1 um, L = 1.25 um) puts the mirror devices about 0.3 V above Vdsat at every corner. The PMOS diode (W = 1.5 um, L = 1.3 um) puts them about 0.4 V above Vdsat and leaves the input cascode, whose source-gate voltage grows with body effect, at least 0.5 V of source-drain voltage. A diode of W = 1 um left that cascode in triode with the smaller source-gate voltage of the L = 3 um mirror, which gave a ratio error of 0.35% at ff_hot in a `signoff sim` run. The decks print ratio_err_pct from the operating point and rout_mohm from a 1 Hz AC run at the output.
 
 benches/cc_array.sp holds every drain of prim_cc_array at the units' 0.90 V and drives VBN from an ideal high-gain source so that the reference unit carries 8 uA. It prints each bit's current error against its weight times 8 uA, and bit_err_pct, the largest of their magnitudes. The project's own row cc_array_bits bounds it at 0.1%, so that wiring of the extracted array takes less than 0.02 LSB of the systematic INL budget.
 
 Results
 -------
 
-These figures come from ``signoff run signoff/primitives.toml`` inside .ci/run of issue 8, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. They are the same as in the run of issue 3. The run ended SIGNOFF PASS with all six faults caught and prim_route through drc, lvs and pex.
+These figures come from ``signoff run signoff/primitives.toml`` inside .ci/run at d643cb9, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. They are the same as in the run at 6e9d44f. The run ended SIGNOFF PASS with the six faults of that commit caught and prim_route through drc, lvs and pex.
 
 .. list-table::
    :header-rows: 1
