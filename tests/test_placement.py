@@ -1,10 +1,9 @@
 import random
+from dataclasses import replace
 from fractions import Fraction
 
 import klayout.db as db
 import pytest
-
-from dataclasses import replace
 
 from dogstim import device, placement
 from dogstim import technology as tech
