@@ -69,9 +69,56 @@ The array draws the unit that the sizing study chose (doc/unit_sizing.rst), one 
    2 4 3 4 2
    4 3 4 3 4
 
-The core is surrounded by one ring of dummy units, whose drains and gates are tied to VSS, and by a closed P+ guard ring. A P+ tap strip runs under the source rail of every row but the bottom one, because the ring alone leaves the inner units more than the 15 um of rule LU.2 from a tap.
+The core is surrounded by one ring of dummy units, whose drains and gates are tied to VSS, and by a closed P+ guard ring. A row of P+ taps runs under the source rail of every row but the bottom one, because the ring alone leaves the inner units more than the 15 um of rule LU.2 from a tap.
 
 Each row's sources share a met1 rail that runs into the ring on both sides. Above each row a channel holds one met1 track for VBN and one for each drain net that the row uses. A unit's drain and gate climb to their tracks on met2, and a dummy's climb to the source rail of the row above. Every channel has the height of the fullest one, so that the units lie on a uniform grid and the centroids hold exactly. A vertical met2 bus for each net joins its tracks right of the array and crosses the ring to the pin.
+
+Taps and straps
+~~~~~~~~~~~~~~~
+
+Each row's taps are pieces of one strip, at most 5 um long (TAP_PITCH in dogstim/centroid_array.py) and 0.27 um apart (difftap.3). Every piece has a single contact stack at its centre, a licon, an li1 pad and an mcon up to the source rail. The pieces cover the strip that one contacted tap used to cover, less the gaps, so no diffusion lies farther from a tap than before. The guard ring keeps its contacts at 0.36 um, and each source rail still runs into the ring's met1 on both sides.
+
+We draw the taps this way because of how they extract. Magic's resistance extraction puts nodes on tap, li1 and met1 at every cut, so a strip that meets its rail at every cut forms a loop at each one, and the RC netlist of the primitives run kept a mesh of them. A tap that meets met1 once hangs from its rail as a branch and added few resistors in the same run.
+
+The count that remains sits on the rails, which carry the 132 VSS terminals of the array: the sources of each row and the gate and drain terminals of the dummies below it. In scratch runs of prim_cc_array alone, no row taps at all (which breaks LU.2, so only as a measurement) still left 893 resistors on VSS, and rails tied to the ring on one side only left 1,273 but doubled the worst bit error. We have no drawing yet that keeps these terminals in a chain, so the array's VSS stays in the thousands rather than the hundreds.
+
+We count the resistors of each net with ``python -m dogstim.resistor_count FILE...``, which prints one table for each netlist. It maps a node named NET__piece or NET.nM to NET, and counts the ground node 0 with untied_substrate, the node that signoff ties to ground in a cell without a P+ tap. It fails on a missing file, a resistor line it cannot read, a resistor between two nets and a file with no .subckt.
+
+The table gives the counts of prim_cc_array in the netlists of ``signoff run signoff/primitives.toml``. Before is the last run on main, whose prim_cc_array netlist a scratch run at e07a2c7 reproduced byte for byte. After is the taps branch, which has no commit yet. The other ten primitives keep the same count on every net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before
+     - After
+   * - VSS
+     - 16,046
+     - 1,837
+   * - VBN
+     - 84
+     - 84
+   * - D4
+     - 37
+     - 37
+   * - D3
+     - 15
+     - 15
+   * - D2
+     - 7
+     - 7
+   * - D1
+     - 3
+     - 3
+   * - D0
+     - 1
+     - 1
+   * - DREF
+     - 1
+     - 1
+   * - total
+     - 16,194
+     - 1,985
 
 Placement check
 ---------------
@@ -205,7 +252,7 @@ benches/cc_array.sp holds every drain of prim_cc_array at the units' 0.90 V and 
 Results
 -------
 
-These figures come from ``signoff run signoff/primitives.toml`` inside .ci/run at d643cb9, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. They are the same as in the run at 6e9d44f. The run ended SIGNOFF PASS with the six faults of that commit caught and prim_route through drc, lvs and pex.
+The mirror rows come from ``signoff run signoff/primitives.toml`` inside .ci/run at d643cb9, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. They are the same as in the run at 6e9d44f. The run ended SIGNOFF PASS with the six faults of that commit caught and prim_route through drc, lvs and pex. The cc_array_bits row comes from ``signoff run signoff/primitives.toml`` on the taps branch, with no commit yet, which ended SIGNOFF PASS with all seven faults caught. That run, pinned to 4 cores, gave the same mirror figures to six significant digits.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +284,8 @@ These figures come from ``signoff run signoff/primitives.toml`` inside .ci/run a
      - 22.5
    * - cc_array_bits (%)
      - at most 0.1
-     - 0.0130
-     - 0.0180
-     - 0.0109
+     - 0.0214
+     - 0.0279
+     - 0.0175
 
 The rows are systematic figures only. Mismatch is not simulated here. The unit and PMOS mirror pair sigmas come from the sizing study (doc/unit_sizing.rst).

@@ -5,7 +5,7 @@ import klayout.db as db
 from dogstim import technology as tech
 from dogstim.device import UnitDevice, unit_device
 from dogstim.guard_ring import GuardRing, draw_markers, draw_ring, inner_box
-from dogstim.layout import Drawing, Generated, Instance, Pin, grown, new_layout
+from dogstim.layout import Drawing, Generated, Instance, Pin, grid_floor, grown, new_layout
 
 # PATTERN
 # Rows from top to bottom. A digit is the bit that owns the slot, R the reference unit, x a spare dummy.
@@ -35,6 +35,16 @@ SLOT_GAP = 400
 BUS_OFFSET = 800
 
 assert TRACK_PITCH - LANDING >= tech.MET1_SPACE
+
+# TAPS
+# Each row's taps are pieces of one strip, at most TAP_PITCH long, each with a single contact stack at
+# its centre. Magic's RC extraction makes a node at every cut and a loop wherever tap and met1 meet
+# twice, so a strip contacted at minimum pitch extracts as thousands of VSS resistors.
+
+TAP_PITCH = 5000
+TAP_PAD = tech.CONTACT_SIZE + 2 * tech.LI_ENCLOSE_CONTACT
+
+assert TAP_PITCH >= 2 * tech.TAP_ENCLOSE_CONTACT + tech.CONTACT_SIZE
 
 
 @dataclass(frozen=True)
@@ -93,6 +103,26 @@ def check(params):
             if symbol in symbols and symbols[symbol] > 1 and opposite != symbol:
                 raise pattern_error(f"bit {symbol} at column {column}, row {row_index} has no point-symmetric twin")
     return rows
+
+
+def tap_pieces(left, right):
+    """The x spans of a row's taps, at most TAP_PITCH long and difftap.3 apart, across left to right."""
+    count = -(-(right - left + tech.TAP_SPACE) // (TAP_PITCH + tech.TAP_SPACE))
+    length = grid_floor((right - left - (count - 1) * tech.TAP_SPACE) // count)
+    return [(left + index * (length + tech.TAP_SPACE), left + index * (length + tech.TAP_SPACE) + length)
+            for index in range(count)]
+
+
+def draw_tap(draw, left, right, bottom, top):
+    """One tap with a licon, an li pad and an mcon at its centre."""
+    tap = draw.rect("tap", left, bottom, right, top)
+    x = grid_floor((left + right) // 2)
+    y = grid_floor((bottom + top) // 2)
+    half = tech.CONTACT_SIZE // 2
+    draw.rect("licon", x - half, y - half, x + half, y + half)
+    draw.rect("li", x - TAP_PAD // 2, bottom, x + TAP_PAD // 2, top)
+    draw.rect("mcon", x - half, y - half, x + half, y + half)
+    return tap
 
 
 def slot_net(symbol, params):
@@ -210,23 +240,20 @@ def centroid_array(params, name):
         draw.rect("met1", outer.left, y + source_bar.bottom, outer.right, y + source_bar.top)
 
     # SUBSTRATE TAPS
-    # A ring round the whole array leaves inner units beyond the 15 um of LU.2, so a P+ tap strip
-    # runs under the source rail of every row but the bottom one, which the ring reaches. Each strip's
-    # implant runs into the ring's, because two apart would break psdm.1.
+    # A ring round the whole array leaves inner units beyond the 15 um of LU.2, so a row of P+ taps
+    # runs under the source rail of every row but the bottom one, which the ring reaches. The taps
+    # cover the strip that one tap used to, less a difftap.3 gap every TAP_PITCH. Each row's implant
+    # runs into the ring's, because two apart would break psdm.1.
     tap_left = inner.left + tech.DIFF_TO_TAP
     tap_right = inner.right - tech.DIFF_TO_TAP
     tap_top = -tech.DIFF_TO_TAP
     tap_bottom = tap_top - tech.TAP_WIDTH
+    enclose = tech.IMPLANT_ENCLOSE_DIFF
     for grid_row in range(1, grid_rows):
         y = grid_row * pitch_y
-        strip = draw.rect("tap", tap_left, y + tap_bottom, tap_right, y + tap_top)
-        enclose = tech.IMPLANT_ENCLOSE_DIFF
-        draw.rect("psdm", inner.left, strip.bottom - enclose, inner.right, strip.top + enclose)
-        draw.box("li", strip)
-        draw.squares("licon", strip.left + tech.TAP_ENCLOSE_CONTACT, strip.bottom, strip.right - tech.TAP_ENCLOSE_CONTACT,
-                     strip.top, tech.CONTACT_SIZE, tech.CONTACT_SPACE)
-        draw.squares("mcon", strip.left + tech.TAP_ENCLOSE_CONTACT, strip.bottom, strip.right - tech.TAP_ENCLOSE_CONTACT,
-                     strip.top, tech.MCON_SIZE, tech.MCON_SPACE)
+        draw.rect("psdm", inner.left, y + tap_bottom - enclose, inner.right, y + tap_top + enclose)
+        for left, right in tap_pieces(tap_left, tap_right):
+            draw_tap(draw, left, right, y + tap_bottom, y + tap_top)
 
     # PORTS
     generated = Generated(name, layout, top, bus_nets + ["VSS"])

@@ -57,6 +57,7 @@ DIFF_TO_TAP = Rule(370, "diff/tap.15b")
 NWELL_ENCLOSE_NTAP = Rule(330, "diff/tap.19")
 TAP_WIDTH = Rule(290, "diff/tap.14")
 TAP_ENCLOSE_CONTACT = Rule(120, "licon.7")
+TAP_SPACE = Rule(270, "difftap.3")
 
 POLY_SPACE = Rule(210, "poly.2")
 POLY_ENDCAP = Rule(130, "poly.8")
