@@ -4,7 +4,7 @@ GDS := $(patsubst cells/%.py,build/gds/%.gds,$(CELLS))
 SOURCES := $(wildcard dogstim/*.py)
 INSTALLED := build/installed.stamp
 
-.PHONY: all test unit sizing check-sizing check-placement bench-router signoff pending clean
+.PHONY: all test unit sizing check-sizing check-placement bench-router renamed cascode-shorts bench-cost signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS)
@@ -40,6 +40,56 @@ check-placement: all
 
 bench-router: $(INSTALLED)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.router_bench --seed 1
+
+# Every bench at tt on the schematic and on a copy with its devices renamed. signoff sim exits 1 while
+# a row of the channel has no figure, so the comparison decides: every bench must give figures in
+# both runs, and they must agree.
+BENCHES := code_sweep load_sweep biphasic settling standby powerup balance
+
+renamed: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.renamed --out build/renamed/stim_channel.spice
+	-signoff sim signoff/stim_channel.toml $(BENCHES) --corner tt --samples 0 --out build/renamed/schematic
+	-signoff sim signoff/stim_channel.toml $(BENCHES) --corner tt --samples 0 \
+		-D schematic=build/renamed/stim_channel.spice --out build/renamed/devices
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.renamed \
+		--compare build/renamed/schematic/spec/values.csv build/renamed/devices/spec/values.csv
+
+# code_sweep and biphasic at tt with the extracted array and PMOS mirror of the last primitives run in
+# place of their schematics, one bench at a time, with the seconds of each.
+EXTRACTED ?= build/signoff/primitives/netlists
+COST := build/bench_cost
+
+bench-cost: all
+	@test -f $(EXTRACTED)/prim_cc_array.spice -a -f $(EXTRACTED)/prim_mirror_p.spice || \
+		{ echo "no extracted prim_cc_array and prim_mirror_p in $(EXTRACTED)"; exit 1; }
+	@mkdir -p $(COST)
+	sed -e 's#"build/spice/prim_cc_array.spice"#"$(EXTRACTED)/prim_cc_array.spice"#' \
+		-e 's#"build/spice/prim_mirror_p.spice"#"$(EXTRACTED)/prim_mirror_p.spice"#' \
+		spice/stim_channel.spice > $(COST)/stim_channel.spice
+	@grep -q '$(EXTRACTED)/prim_cc_array.spice' $(COST)/stim_channel.spice && \
+		grep -q '$(EXTRACTED)/prim_mirror_p.spice' $(COST)/stim_channel.spice
+	@for bench in code_sweep biphasic; do \
+		start=$$(date +%s); \
+		signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 \
+			-D schematic=$(COST)/stim_channel.spice --out $(COST)/$$bench || exit 1; \
+		echo "$$bench with $(EXTRACTED): $$(( $$(date +%s) - start )) s"; \
+	done
+
+# load_sweep at the three corners with each short of tests/cases/cascode_short/ in a copy of the
+# schematic. The shorts are recorded in the review table and gate nothing, so a row that fails does not
+# stop the target.
+SHORTS := $(basename $(notdir $(wildcard tests/cases/cascode_short/*.patch)))
+
+cascode-shorts: all
+	@for short in $(SHORTS); do \
+		mkdir -p build/cascode_short/$$short && \
+		PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.renamed --keep-names \
+			--out build/cascode_short/$$short/stim_channel.spice && \
+		patch -s build/cascode_short/$$short/stim_channel.spice tests/cases/cascode_short/$$short.patch && \
+		{ signoff sim signoff/stim_channel.toml load_sweep --samples 0 \
+			-D schematic=build/cascode_short/$$short/stim_channel.spice --out build/cascode_short/$$short/run; \
+		  grep -q load_source build/cascode_short/$$short/run/spec/values.csv; } || exit 1; \
+	done
 
 # TESTS
 

@@ -57,7 +57,7 @@ Vbalance balen 0 pwl(0 {vddl} 1 {vddl})
 Vle le 0 pwl(0 {vddl} 1 {vddl})
 Vreset reset_b 0 {vddl}
 
-Xdut vddh vddl 0 ibias ampl ampl ampl ampl ampl stim_en ch_push balen le reset_b elec ref stim_channel
+Xdut vddh vddh vddl 0 0 ibias ampl ampl ampl ampl ampl stim_en ch_push balen le reset_b elec ref stim_channel
 
 * ELECTRODE DRIVE
 * For the sweeps ELEC and REF sit 10 mV apart around VCM. The ammeters read the current into each

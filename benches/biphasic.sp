@@ -51,7 +51,7 @@ Ven stim_en 0 pwl(0 0 {t_cathodic - t_setup} 0 {t_cathodic - t_setup + t_edge} {
 + {t_off - t_setup} {vddl} {t_off - t_setup + t_edge} 0)
 Vpush ch_push 0 pwl(0 0 {t_anodic - t_setup} 0 {t_anodic - t_setup + t_edge} {vddl})
 
-Xdut vddh vddl 0 ibias ampl ampl ampl ampl ampl stim_en ch_push balen le reset_b elec ref stim_channel
+Xdut vddh vddh vddl 0 0 ibias ampl ampl ampl ampl ampl stim_en ch_push balen le reset_b elec ref stim_channel
 
 * LOAD
 * ELEC and REF float in standby, so the operating point would leave an arbitrary voltage on the
@@ -71,6 +71,9 @@ Vclear clear 0 pwl(0 1 0.9u 1 1u 0)
 .control
 * A 200 ns step limit gave the net charge of a 10 ns limit within 0.001% of the phase charge at tt.
 tran 10n $&t_stop 0 200n
+
+* The Newton iterations of the run, which no row judges
+rusage totiter > biphasic_newton.txt
 
 * electrode current, positive out of ELEC into the load
 let i_elec = i(velec)

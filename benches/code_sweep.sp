@@ -29,13 +29,19 @@ Vbalance balen 0 0
 Vle le 0 {vddl}
 Vreset reset_b 0 {vddl}
 
-Xdut vddh vddl 0 ibias ampl0 ampl1 ampl2 ampl3 ampl4 stim_en ch_push balen le reset_b elec ref stim_channel
+Xdut vddh vddh vddl 0 0 ibias ampl0 ampl1 ampl2 ampl3 ampl4 stim_en ch_push balen le reset_b elec ref stim_channel
 
 * LOAD
 Vload elec load 0
 Rload load ref 10k
 
 .csparam logic_high = {vddl}
+
+* SIMULATOR
+* signoff runs ngspice in HSPICE compatibility, where a .dc solves a whole operating point at every
+* point, from the devices' initial junction voltages. A fresh one of the channel takes 101 Newton
+* iterations sinking, just over the default limit of 100, so allow 300 before gmin stepping.
+.option itl1=300
 
 .control
 set wr_singlescale
@@ -60,6 +66,10 @@ while direction < 2
   end
   let direction = direction + 1
 end
+
+* COST
+* The Newton iterations of the whole run, which no row judges
+rusage totiter > code_sweep_newton.txt
 
 * RAW CURRENTS
 setplot new

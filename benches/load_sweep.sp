@@ -26,7 +26,7 @@ Vbalance balen 0 0
 Vle le 0 {vddl}
 Vreset reset_b 0 {vddl}
 
-Xdut vddh vddl 0 ibias ampl0 ampl1 ampl2 ampl3 ampl4 stim_en ch_push balen le reset_b elec ref stim_channel
+Xdut vddh vddh vddl 0 0 ibias ampl0 ampl1 ampl2 ampl3 ampl4 stim_en ch_push balen le reset_b elec ref stim_channel
 
 * LOAD
 * Draw the load as a transresistance on its own current, so that 0 Ohm is an exact short. A resistor
@@ -48,7 +48,6 @@ setplot const
 let resistance = vector(11) * 1000
 let elec_current = vector(22)
 let ibias_current = vector(22)
-let bulk_current = vector(22)
 let direction = 0
 while direction < 2
   alter vpush dc = logic_high * direction
@@ -58,15 +57,6 @@ while direction < 2
     op
     let elec_current[11 * direction + step] = i(vload)
     let ibias_current[11 * direction + step] = i(vibias)
-
-    * Sum what leaves the body terminal of the upper cascode XUC (even entries) and the sink cascode
-    * XSC (odd entries), because the kit's BSIM4 instance reports no body current of its own. The
-    * probe names exist only in the schematic, since extraction renumbers the devices.
-    if direction = 0
-      let bulk_current[2 * step] = @m.xdut.xuc.msky130_fd_pr__nfet_g5v0d10v5[isub] + @m.xdut.xuc.msky130_fd_pr__nfet_g5v0d10v5[igidl] + @m.xdut.xuc.msky130_fd_pr__nfet_g5v0d10v5[igisl] + @m.xdut.xuc.msky130_fd_pr__nfet_g5v0d10v5[igb] - @m.xdut.xuc.msky130_fd_pr__nfet_g5v0d10v5[ibd] - @m.xdut.xuc.msky130_fd_pr__nfet_g5v0d10v5[ibs]
-      let bulk_current[2 * step + 1] = @m.xdut.xsc.msky130_fd_pr__nfet_g5v0d10v5[isub] + @m.xdut.xsc.msky130_fd_pr__nfet_g5v0d10v5[igidl] + @m.xdut.xsc.msky130_fd_pr__nfet_g5v0d10v5[igisl] + @m.xdut.xsc.msky130_fd_pr__nfet_g5v0d10v5[igb] - @m.xdut.xsc.msky130_fd_pr__nfet_g5v0d10v5[ibd] - @m.xdut.xsc.msky130_fd_pr__nfet_g5v0d10v5[ibs]
-    end
-
     let step = step + 1
   end
   let direction = direction + 1
@@ -84,11 +74,9 @@ wrdata load_sweep.txt i_sink i_source
 * Each change is taken against the current at 0 Ohm.
 let change_sink_pct = vecmax(abs(i_sink - i_sink[0])) / i_sink[0] * 100
 let change_source_pct = vecmax(abs(i_source - i_source[0])) / i_source[0] * 100
-let bulk_sink_ua = vecmax(abs(bulk_current)) * 1e6
 let ibias_ua = ibias_current[10] * 1e6
 print change_sink_pct
 print change_source_pct
-print bulk_sink_ua
 print ibias_ua
 .endc
 

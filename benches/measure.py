@@ -14,7 +14,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/measure.py",
                                      description="Figures of the channel benches from the raw files in $SIGNOFF_DIR.")
     parser.add_argument("required", nargs="*", metavar="FILE",
-                        help=f"a raw file that must be there, one of {' and '.join(FILES)}")
+                        help=f"a raw file that must be there, one of {', '.join(FILES)}")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR")

@@ -21,7 +21,7 @@ Vibias ibias ibias_pin 0
 * code is ever written. Ammeters sit at the VDDH and ELEC pins, positive into VDDH and out of ELEC,
 * and 10 kOhm runs from ELEC to REF.
 Vvddh_pin vddh vddh_pin 0
-Xdut vddh_pin vddl 0 ibias_pin vddl vddl vddl vddl vddl vddl 0 0 0 reset_b elec ref stim_channel
+Xdut vddh_pin vddh_pin vddl 0 0 ibias_pin vddl vddl vddl vddl vddl vddl 0 0 0 reset_b elec ref stim_channel
 Velec elec load 0
 Rload load ref 10k
 

@@ -1,10 +1,14 @@
 Code steps from 0 to 31 and CH_PUSH reversals at code 31, into 10 kOhm with 10 pF from ELEC to ground
 
 * SUPPLIES
-* The channel's VDDH pin has its own sense source, so that the bench mirror is not counted.
+* The channel's VDDH pin has its own sense source, so that the bench mirror is not counted. The return
+* switches' source pins, VDDHR and VSSR, are joined to VDDH and ground through ammeters of their own,
+* as the tile joins them at the pads.
 Vdd vddh 0 {vdd}
 Vdl vddl 0 {vddl}
 Vchannel vddh vddh_pin 0
+Vreturn_high vddh vddhr 0
+Vreturn_low vssr 0 0
 
 * IBIAS BENCH MIRROR
 * A cascoded pfet_g5v0d10v5 mirror on VDDH copies the ideal 8 uA into the IBIAS pin, so that the
@@ -33,6 +37,7 @@ Vibias mirror_out ibias 0
 .param t_setup = 0.5u
 .param t_pulse = 100n
 .param t_edge = 1n
+.param t_average = 10n
 
 * A step settles within 1 LSB of its final value. The lower limit of the full-scale rows bounds the
 * window, so that a step whose current never gets there voids the run instead of timing a wrong value.
@@ -49,6 +54,7 @@ Vibias mirror_out ibias 0
 .csparam t_stop = {t_stop}
 .csparam lsb = {lsb}
 .csparam full_scale_min = {full_scale_min}
+.csparam t_average = {t_average}
 
 * CONTROLS
 * LE is high from the start, so the operating point holds code 0 with STIM_EN high in the sink
@@ -73,7 +79,7 @@ Vpush ch_push 0 pwl(0 0 {t_source_zero - t_setup} 0 {t_source_zero - t_setup + t
 + {t_reverse_sink - t_setup} {vddl} {t_reverse_sink - t_setup + t_edge} 0
 + {t_reverse_source - t_setup} 0 {t_reverse_source - t_setup + t_edge} {vddl})
 
-Xdut vddh_pin vddl 0 ibias ampl ampl ampl ampl ampl stim_en ch_push balen le reset_b elec ref stim_channel
+Xdut vddh_pin vddhr vddl 0 vssr ibias ampl ampl ampl ampl ampl stim_en ch_push balen le reset_b elec ref stim_channel
 
 * LOAD
 * The 10 kOhm runs from ELEC to REF, as in every other bench, and the 10 pF from the electrode to
@@ -89,7 +95,6 @@ Cload load 0 10p
 .option method=gear
 
 .control
-save all @m.xdut.xrh.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xrl.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 1n $&t_stop 0 10n
 
 * load current, positive out of ELEC into the load
@@ -131,30 +136,47 @@ print reach_source_us
 print settle_source_us
 
 * REVERSALS
-* The series path through both return switches carries the smaller of their two currents.
-let i_vddh = abs(i(vchannel))
-let i_return_high = abs(@m.xdut.xrh.msky130_fd_pr__pfet_g5v0d10v5[id])
-let i_return_low = abs(@m.xdut.xrl.msky130_fd_pr__nfet_g5v0d10v5[id])
-let i_overlap = (i_return_high + i_return_low - abs(i_return_high - i_return_low)) / 2
+* The channel draws from VDDH through both of its pins.
+let i_vddh = abs(i(vchannel) + i(vreturn_high))
 let to_sink_end = t_reverse_sink + t_window
 let to_source_end = t_reverse_source + t_window
 meas tran vddh_to_sink max i_vddh from=$&t_reverse_sink to=$&to_sink_end
 meas tran vddh_to_source max i_vddh from=$&t_reverse_source to=$&to_source_end
-meas tran overlap_to_sink max i_overlap from=$&t_reverse_sink to=$&to_sink_end
-meas tran overlap_to_source max i_overlap from=$&t_reverse_source to=$&to_source_end
 let reversal_to_sink_ua = vddh_to_sink * 1e6
 let reversal_to_source_ua = vddh_to_source * 1e6
 let reversal_peak_ua = max(vddh_to_sink, vddh_to_source) * 1e6
-let return_overlap_ua = max(overlap_to_sink, overlap_to_source) * 1e6
 print reversal_to_sink_ua
 print reversal_to_source_ua
 print reversal_peak_ua
-print return_overlap_ua
 
 * IBIAS at the end of the sink step's window
 meas tran ibias find i(vibias) at=$&sink_to
 let ibias_ua = ibias * 1e6
 print ibias_ua
+
+* RETURN OVERLAP
+* The series path through both return switches carries the smaller of their two source currents,
+* counted only in its own direction, into VDDHR and out of VSSR. Each pin also carries spikes of a
+* few microamps, under 1 ns long, from its gate's edges and from REF's swing through the switch's own
+* capacitance. Averaging each pin's current over t_average counts such a spike by its charge, and
+* stays well inside the break-before-make gap of about 25 ns.
+let q_return_high = integ((i(vreturn_high) + abs(i(vreturn_high))) / 2)
+let q_return_low = integ((i(vreturn_low) + abs(i(vreturn_low))) / 2)
+linearize q_return_high q_return_low
+let average_points = floor(t_average / (time[1] - time[0]) + 0.5)
+let last = length(time) - 1
+let high_average = (q_return_high[average_points, last] - q_return_high[0, last - average_points]) / t_average
+let low_average = (q_return_low[average_points, last] - q_return_low[0, last - average_points]) / t_average
+let average_end = time[average_points, last]
+let i_overlap = (high_average + low_average - abs(high_average - low_average)) / 2
+let in_to_sink = (average_end ge t_reverse_sink) * (average_end le t_reverse_sink + t_window)
+let in_to_source = (average_end ge t_reverse_source) * (average_end le t_reverse_source + t_window)
+let overlap_to_sink = vecmax(i_overlap * in_to_sink)
+let overlap_to_source = vecmax(i_overlap * in_to_source)
+let return_overlap_ua = max(overlap_to_sink, overlap_to_source) * 1e6
+print overlap_to_sink
+print overlap_to_source
+print return_overlap_ua
 .endc
 
 .end

@@ -35,7 +35,7 @@ Vreset reset_b 0 pwl(0 0 1u 0 1.1u {vddl})
 Rload elec ref 10k
 Iprobe ref elec 1u
 
-Xdut vddh_pin vddl_pin 0 ibias_pin ampl ampl ampl ampl ampl stim_en ch_push balen le reset_b elec ref
+Xdut vddh_pin vddh_pin vddl_pin 0 0 ibias_pin ampl ampl ampl ampl ampl stim_en ch_push balen le reset_b elec ref
 + stim_channel
 
 .control

@@ -13,8 +13,13 @@ CODE_SWEEP = "code_sweep.txt"
 BIPHASIC = "biphasic.txt"
 SWEEP_COLUMNS = ("code", "i_sink", "i_source")
 PULSE_COLUMNS = ("time", "i_elec")
-FILES = (CODE_SWEEP, BIPHASIC)
 DIRECTIONS = ("sink", "source")
+
+# Each bench also writes ngspice's "rusage totiter" line, the Newton iterations of the whole run.
+SWEEP_NEWTON = "code_sweep_newton.txt"
+PULSE_NEWTON = "biphasic_newton.txt"
+NEWTON_LINE = re.compile(r"Total iterations = (\d+)")
+FILES = (CODE_SWEEP, BIPHASIC, SWEEP_NEWTON, PULSE_NEWTON)
 
 # Accept a code within this of its integer, because the scale of a DC sweep may carry rounding.
 CODE_TOLERANCE = 1e-6
@@ -188,7 +193,35 @@ def pulse_figures(path):
             "meas_phase_charge_nc": abs(cathodic) * 1e9}
 
 
-READERS = {CODE_SWEEP: sweep_figures, BIPHASIC: pulse_figures}
+def newton_iterations(path):
+    """The count of the one "Total iterations = N" line of a file, or MeasureError."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing from {path.parent}")
+    # Quote no line of the file, because signoff would read its "name = number" as a figure
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise MeasureError(f"{path.name} holds {len(lines)} lines, expected the one line of rusage totiter")
+    found = NEWTON_LINE.fullmatch(lines[0])
+    if not found:
+        raise MeasureError(f"{path.name}: its line is not the total of Newton iterations")
+    count = int(found.group(1))
+    if count == 0:
+        raise MeasureError(f"{path.name} counts no Newton iterations")
+    return count
+
+
+def sweep_newton_figures(path):
+    count = newton_iterations(path)
+    return {"meas_newton_iterations": count, "meas_newton_per_point": count / (len(DIRECTIONS) * CODES)}
+
+
+def pulse_newton_figures(path):
+    return {"meas_newton_iterations": newton_iterations(path)}
+
+
+READERS = {CODE_SWEEP: sweep_figures, BIPHASIC: pulse_figures, SWEEP_NEWTON: sweep_newton_figures,
+           PULSE_NEWTON: pulse_newton_figures}
 
 
 def folder_figures(folder, required=()):
@@ -201,13 +234,13 @@ def folder_figures(folder, required=()):
         raise MeasureError(f"run folder {folder} is missing")
     unknown = [name for name in required if name not in READERS]
     if unknown:
-        raise MeasureError(f"no measurement for {', '.join(unknown)}, only for {' and '.join(FILES)}")
+        raise MeasureError(f"no measurement for {', '.join(unknown)}, only for {', '.join(FILES)}")
     for name in required:
         if not (folder / name).exists():
             raise MeasureError(f"{name} is missing from {folder}")
     found = [name for name in FILES if (folder / name).exists()]
     if not found:
-        raise MeasureError(f"neither {' nor '.join(FILES)} is in {folder}")
+        raise MeasureError(f"none of {', '.join(FILES)} is in {folder}")
 
     figures = {}
     for name in found:
@@ -219,6 +252,6 @@ def folder_figures(folder, required=()):
 
 
 def format_figure(name, value):
-    if name.endswith("_code"):
+    if name.endswith("_code") or name.endswith("_iterations"):
         return f"{name} = {value:d}"
     return f"{name} = {value:.9g}"

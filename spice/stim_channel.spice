@@ -79,7 +79,7 @@ XOUTB OUT OUTB VDDH VSS hv_inv
 
 * CHANNEL
 
-.subckt stim_channel VDDH VDDL VSS IBIAS AMPL0 AMPL1 AMPL2 AMPL3 AMPL4 STIM_EN CH_PUSH BALEN LE RESET_B
+.subckt stim_channel VDDH VDDHR VDDL VSS VSSR IBIAS AMPL0 AMPL1 AMPL2 AMPL3 AMPL4 STIM_EN CH_PUSH BALEN LE RESET_B
 + ELEC REF
 
 * LATCHES
@@ -182,7 +182,9 @@ XGC0 GCASC SRC VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 * RETURN SWITCHES
 * Break-before-make: the NMOS return turns on only once the PMOS return has stopped conducting, and
 * the PMOS return only once the NMOS return has. Strong drivers hold each gate against the coupling
-* of REF's swing through the other switch.
+* of REF's swing through the other switch. Each return's source is its own pin, VDDHR and VSSR, which
+* the tile joins to VDDH and VSS at the pad, so that REF's current stays out of the mirror's supply and
+* the units' ground. Their bodies stay on VDDH and VSS.
 XNOR SRCB HION NGI VDDH VSS hv_nor2
 XNGB NGI NGN VDDH VSS hv_inv
 XNGD NGN NG VDDH VSS hv_driver
@@ -191,8 +193,8 @@ XNAND SINK LOOFF PGI VDDH VSS hv_nand2
 XPGB PGI PGN VDDH VSS hv_inv
 XPGD PGN PG VDDH VSS hv_driver
 XHION PG HION VDDH VSS pmos_on_sense
-XRH REF PG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5
-XRL REF NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5
+XRH REF PG VDDHR VDDH sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5
+XRL REF NG VSSR VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5
 
 * BALANCE SWITCH
 XBN ELEC BALH REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5

@@ -28,7 +28,7 @@ LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "stim_channel.limits.
 
 STAND_IN = """\
 * stim_channel stand-in, written by tests/test_balance_benches.py
-.subckt stim_channel VDDH VDDL VSS IBIAS AMPL0 AMPL1 AMPL2 AMPL3 AMPL4 STIM_EN CH_PUSH BALEN LE RESET_B
+.subckt stim_channel VDDH VDDHR VDDL VSS VSSR IBIAS AMPL0 AMPL1 AMPL2 AMPL3 AMPL4 STIM_EN CH_PUSH BALEN LE RESET_B
 + ELEC REF
 .model standin_latch sw vt=0.9 vh=0.05 ron=100 roff=1e15
 .model standin_return sw vt=0.5 vh=0.1 ron=200 roff=1e15
@@ -50,8 +50,8 @@ BSINKON SINKON VSS v = (v(EN) > 0.9) * (v(PUSH) < 0.9) * max(v(BAL) < 0.9, {inte
 BSOURCEON SOURCEON VSS v = (v(EN) > 0.9) * (v(PUSH) > 0.9) * max(v(BAL) < 0.9, {interlock_failed}) * (v(A0) > 0.9)
 BSINK ELEC VSS i = {sink_current} * v(SINKON)
 BSOURCE VDDH ELEC i = {source_current} * v(SOURCEON)
-SHIGH REF VDDH SINKON VSS standin_return
-SLOW REF VSS SOURCEON VSS standin_return
+SHIGH REF VDDHR SINKON VSS standin_return
+SLOW REF VSSR SOURCEON VSS standin_return
 BBIAS IBIAS VSS i = 8u * ((v(SINKON) + v(SOURCEON)) > 0.5)
 RBIAS IBIAS VSS 1e12
 

@@ -251,7 +251,7 @@ def good_sweep_text(tmp_path):
 
 
 def test_folder_without_either_file_fails(tmp_path):
-    failed(run_measure(tmp_path), "neither code_sweep.txt nor biphasic.txt is in")
+    failed(run_measure(tmp_path), "none of code_sweep.txt, biphasic.txt, code_sweep_newton.txt, biphasic_newton.txt is in")
 
 
 def test_required_file_that_is_missing_fails(tmp_path):
@@ -370,3 +370,60 @@ def test_garbled_pulse_text_fails(tmp_path, old, new, problem):
 def test_missing_file_fails_in_the_reader(tmp_path):
     with pytest.raises(MeasureError, match="code_sweep.txt is missing from"):
         measure.read_table(tmp_path / measure.CODE_SWEEP, measure.SWEEP_COLUMNS, rows=measure.CODES)
+
+
+# NEWTON ITERATIONS
+# ngspice writes one line with "rusage totiter > FILE". The figures are printed and judged by no row.
+
+def write_newton(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def test_sweep_iterations_are_printed_with_the_count_a_point(tmp_path):
+    write_newton(tmp_path, measure.SWEEP_NEWTON, "Total iterations = 13042\n")
+    figures = printed(run_measure(tmp_path, measure.SWEEP_NEWTON))
+    assert figures == {"meas_newton_iterations": 13042, "meas_newton_per_point": pytest.approx(13042 / 64)}
+
+
+def test_pulse_iterations_are_printed(tmp_path):
+    write_pulse(tmp_path)
+    write_newton(tmp_path, measure.PULSE_NEWTON, "Total iterations = 977\n")
+    figures = printed(run_measure(tmp_path, measure.BIPHASIC, measure.PULSE_NEWTON))
+    assert list(figures) == PULSE_FIGURES + ["meas_newton_iterations"]
+    assert figures["meas_newton_iterations"] == 977
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "holds 0 lines"),
+    ("Total iterations = 12\nTotal iterations = 15\n", "holds 2 lines"),
+    ("Total iterations = 1.2e4\n", "its line is not the total of Newton iterations"),
+    ("Total iterations =\n", "its line is not the total of Newton iterations"),
+    ("Transient iterations = 40\n", "its line is not the total of Newton iterations"),
+    ("Total iterations = 0\n", "counts no Newton iterations"),
+])
+def test_garbled_iterations_fail(tmp_path, text, problem):
+    write_newton(tmp_path, measure.SWEEP_NEWTON, text)
+    failed(run_measure(tmp_path, measure.SWEEP_NEWTON), problem)
+
+
+def test_missing_iterations_fail(tmp_path):
+    write_sweep(tmp_path)
+    failed(run_measure(tmp_path, measure.CODE_SWEEP, measure.SWEEP_NEWTON), "code_sweep_newton.txt is missing from")
+
+
+def test_iterations_of_a_linear_sweep_by_hand(tmp_path):
+    # In HSPICE compatibility every point of a .dc is a whole operating point, which a linear network
+    # finishes in three iterations, one in each of ngspice's junction, fixed and free modes.
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (tmp_path / "run.sp").write_text("linear sweep\nV1 a 0 5\nR1 a b 1k\nR2 b 0 2k\n.control\n"
+                                     f"dc v1 0 {2 * measure.CODES - 1} 1\n"
+                                     f"rusage totiter > {measure.SWEEP_NEWTON}\n.endc\n.end\n")
+    try:
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, check=True)
+    except FileNotFoundError:
+        pytest.fail("ngspice is not on PATH")
+    figures = printed(run_measure(tmp_path, measure.SWEEP_NEWTON))
+    assert figures["meas_newton_iterations"] == 3 * 2 * measure.CODES
+    assert figures["meas_newton_per_point"] == pytest.approx(3.0)

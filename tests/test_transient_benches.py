@@ -1,3 +1,4 @@
+import bisect
 import math
 
 import pytest
@@ -7,21 +8,22 @@ from dogstim import measure
 
 LSB = 8e-6
 FULL_SCALE = 31 * LSB
-HIGH = "@m.xdut.xrh.msky130_fd_pr__pfet_g5v0d10v5[id]"
-LOW = "@m.xdut.xrl.msky130_fd_pr__nfet_g5v0d10v5[id]"
+HIGH = "i(vreturn_high)"
+LOW = "i(vreturn_low)"
 
 
 # STAND-IN CHANNEL
 # The latches are ideal switches onto 1 pF. The output is an ideal current set by the latched code,
 # reached through a first-order lag of its own time constant in each direction. A step of delta uA
 # may be held back until a delayed copy of AMPL0 (sink) or AMPL1 (source) has switched. The return
-# switches are the kit's devices, each into its own resistor from the other rail, so that each
-# carries a current of its own, and each gate follows CH_PUSH through its own delay. The gates move
-# in about 10 ns, so that a switch turning on does not add a spike from its own drain capacitance.
+# switches are the kit's devices on the VDDHR and VSSR pins, each into its own resistor from the other
+# rail, so that each carries a current of its own, and each gate follows CH_PUSH through its own delay.
+# The gates move in about 50 ns, so that a switch turning on adds no spike from its own drain
+# capacitance, and its gate's coupling into its source pin stays a few percent of the overlap.
 
 STAND_IN = """\
 * stim_channel stand-in, written by tests/test_transient_benches.py
-.subckt stim_channel VDDH VDDL VSS IBIAS AMPL0 AMPL1 AMPL2 AMPL3 AMPL4 STIM_EN CH_PUSH BALEN LE RESET_B
+.subckt stim_channel VDDH VDDHR VDDL VSS VSSR IBIAS AMPL0 AMPL1 AMPL2 AMPL3 AMPL4 STIM_EN CH_PUSH BALEN LE RESET_B
 + ELEC REF
 .model standin_latch sw vt=0.9 vh=0.05 ron=100 roff=1e15
 SA0 AMPL0 A0 LE VSS standin_latch
@@ -68,13 +70,13 @@ RPL PL PLD {low_delay_ohm}
 CPL PLD VSS 1p
 BPG PGS VSS v = v(VDDH) * (v(PHD) > 0.9)
 RPG PGS PG 1k
-CPG PG VSS 10p
+CPG PG VSS 50p
 BNG NGS VSS v = v(VDDH) * (v(PLD) > 0.9)
 RNG NGS NG 1k
-CNG NG VSS 10p
-{high_name} HIGHD PG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5
+CNG NG VSS 50p
+{high_name} HIGHD PG VDDHR VDDH sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5
 RHIGH HIGHD VSS {high_load}
-{low_name} LOWD NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5
+{low_name} LOWD NG VSSR VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5
 RLOW VDDH LOWD {low_load}
 .ends stim_channel
 """
@@ -186,22 +188,48 @@ def test_sink_that_never_moves_voids_the_run(tmp_path):
 
 # REVERSALS
 
-WINDOWS = "print t_reverse_sink t_reverse_source t_window"
+WINDOWS = "print t_reverse_sink t_reverse_source t_window t_average"
 
 
 def reversal_run(tmp_path, **switches):
-    extra = f"wrdata reversal_check.txt i(vchannel) {HIGH} {LOW}\n{WINDOWS}"
+    # The deck ends in the plot of its averaged return currents, so go back to the transient's own.
+    extra = f"setplot tran1\nwrdata reversal_check.txt i(vchannel) {HIGH} {LOW}\n{WINDOWS}"
     figures = clean_run("settling", stand_in(**switches), tmp_path, extra)
     columns = read_columns(tmp_path / "reversal_check.txt")
     return figures, columns
 
 
+def forward_average(times, currents, average):
+    """The current in its forward direction, averaged over the last average seconds at every time point.
+
+    The charge is integrated by the trapezoid rule on the simulator's own time points and read back at
+    each point and one window earlier by straight-line interpolation.
+    """
+    forward = [max(current, 0.0) for current in currents]
+    charge = [0.0]
+    for (start, first), (end, second) in zip(zip(times, forward), zip(times[1:], forward[1:])):
+        charge.append(charge[-1] + (first + second) * (end - start) / 2)
+
+    def charge_at(time):
+        index = bisect.bisect_right(times, time) - 1
+        if index >= len(times) - 1:
+            return charge[-1]
+        fraction = (time - times[index]) / (times[index + 1] - times[index])
+        return charge[index] + fraction * (charge[index + 1] - charge[index])
+
+    return [(charge_at(time) - charge_at(time - average)) / average if time - average >= times[0] else 0.0
+            for time in times]
+
+
 def window_peaks(columns, figures, start_name):
     start = figures[start_name]
     end = start + figures["t_window"]
-    inside = [index for index, time in enumerate(columns["time"]) if start <= time <= end]
-    overlap = max(min(abs(columns[HIGH][index]), abs(columns[LOW][index])) for index in inside)
-    supply = max(abs(columns["i(vchannel)"][index]) for index in inside)
+    times = columns["time"]
+    high = forward_average(times, columns[HIGH], figures["t_average"])
+    low = forward_average(times, columns[LOW], figures["t_average"])
+    inside = [index for index, time in enumerate(times) if start <= time <= end]
+    overlap = max(min(high[index], low[index]) for index in inside)
+    supply = max(abs(columns["i(vchannel)"][index] + columns[HIGH][index]) for index in inside)
     return overlap * 1e6, supply * 1e6
 
 
@@ -233,8 +261,21 @@ def test_overlap_is_the_smaller_switch_current_in_the_worse_reversal(tmp_path, h
     assert figures["reversal_peak_ua"] == pytest.approx(supply_worse, rel=1e-3)
 
 
-@pytest.mark.parametrize("switch, vector", [("high_name", HIGH), ("low_name", LOW)])
-def test_missing_return_switch_fails(tmp_path, switch, vector):
-    _, figures, problems = run_deck("settling", stand_in(**{switch: "XRX"}), tmp_path)
-    assert any(vector in problem for problem in problems)
-    assert "return_overlap_ua" not in figures
+def test_renamed_return_switches_give_the_same_overlap(tmp_path):
+    # The overlap is read at the VDDHR and VSSR pins, so the switches' names do not matter.
+    switches = dict(high_delay=300e-9, low_delay=30e-9, high_load=10e3, low_load=20e3)
+    named = clean_run("settling", stand_in(**switches), tmp_path / "named")
+    renamed = clean_run("settling", stand_in(high_name="X1", low_name="X2", **switches), tmp_path / "renamed")
+    assert named["return_overlap_ua"] > 100
+    assert renamed["return_overlap_ua"] == pytest.approx(named["return_overlap_ua"], rel=1e-9)
+
+
+@pytest.mark.parametrize("pin", ["VDDHR", "VSSR"])
+def test_return_switch_off_its_pin_reads_no_overlap(tmp_path, pin):
+    # A switch whose source is on VDDH or VSS instead of its own pin carries its current past the
+    # ammeter. The bench then reads no overlap, which is why LVS against this schematic must hold.
+    netlist = stand_in(high_delay=300e-9, low_delay=300e-9)
+    rail = {"VDDHR": "PG VDDH VDDH", "VSSR": "NG VSS VSS"}[pin]
+    netlist = netlist.replace({"VDDHR": "PG VDDHR VDDH", "VSSR": "NG VSSR VSS"}[pin], rail)
+    figures = clean_run("settling", netlist, tmp_path)
+    assert figures["return_overlap_ua"] < 1e-3

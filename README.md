@@ -13,13 +13,16 @@ make test   # runs the unit tests, the placement check and the three signoff run
 
 The package needs Python 3.11 with klayout and pytest from PyPI. The first target that needs them runs `pip install -e ".[test]"` unless both already import. `make test` also needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under `PDK_ROOT`. `.ci/run` checks for those tools and calls `make test`.
 
-Three more targets serve the design work.
+Six more targets serve the design work.
 
 | Target | Does |
 |---|---|
 | `make sizing` | reruns the unit sizing study (doc/unit_sizing.rst), which writes dogstim/unit_sizing.toml |
 | `make check-placement` | runs our placement check on every cell of signoff/primitives.toml and signoff/mim_array.toml |
 | `make bench-router` | routes a fixed field of 60 nets over 150 by 130 um and prints the router's figures (doc/primitives.rst) |
+| `make renamed` | runs every channel bench at tt on the schematic and on a copy with its devices renamed, and compares the figures (doc/stim_channel.rst) |
+| `make bench-cost` | times code_sweep and biphasic at tt with the extracted prim_cc_array and prim_mirror_p of the last primitives run, or of `EXTRACTED=folder`, in place of their schematics |
+| `make cascode-shorts` | runs load_sweep at the three corners with each short of tests/cases/cascode_short/ in a copy of the schematic (doc/design_review.rst, T9) |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is printed at the end of `make test`.
 
@@ -62,8 +65,10 @@ Each generator returns the drawn cell with its pins and the SPICE subcircuit mad
 |---|---|---|
 | sizing study | dogstim/sizing.py, dogstim/sizing_report.py | the unit source and PMOS mirror sizes from a Monte Carlo of the kit's mismatch models |
 | placement check | dogstim/placement.py | each bit's centroid in the built GDS of a transistor or MIM array, a closed guard ring of the right type around every thick-oxide device, and a dummy gate at each end of every unit device whose record has dummies |
-| channel measurement | benches/measure.py, dogstim/measure.py | full scale, DNL, INL and net charge recomputed from the raw currents that code_sweep and biphasic write, apart from the decks' own lines |
+| channel measurement | benches/measure.py, dogstim/measure.py | full scale, DNL, INL and net charge recomputed from the raw currents that code_sweep and biphasic write, apart from the decks' own lines, and each run's Newton iterations |
 | router bench | dogstim/router_bench.py | that a routable field of the channel's size, 60 nets of two to six pins, routes completely |
 | MIM hand calculation | dogstim/mim_model.py | the MIM bench's unit capacitance against the kit model's, from the kit's parameter file |
+| resistor count | dogstim/resistor_count.py | the resistors of each net in Magic's RC netlists (doc/primitives.rst) |
+| renamed copy | dogstim/renamed.py | that the channel benches read no device by name, by running them on a copy of the schematic with every device renamed, and the comparison of two runs' figures |
 
 None is judged by signoff, so each has its own tests, and the placement check also has planted faults in tests/faults/ that signoff/primitives.toml and signoff/mim_array.toml run.
