@@ -84,7 +84,7 @@ The count that remains sits on the rails, which carry the 132 VSS terminals of t
 
 We count the resistors of each net with ``python -m dogstim.resistor_count FILE...``, which prints one table for each netlist. It maps a node named NET__piece or NET.nM to NET, and counts the ground node 0 with untied_substrate, the node that signoff ties to ground in a cell without a P+ tap. It fails on a missing file, a resistor line it cannot read, a resistor between two nets and a file with no .subckt.
 
-The table gives the counts of prim_cc_array in the netlists of ``signoff run signoff/primitives.toml``. Before is the last run on main, whose prim_cc_array netlist a scratch run at e07a2c7 reproduced byte for byte. After is the taps branch, which has no commit yet. The other ten primitives keep the same count on every net.
+The table gives the counts of prim_cc_array in the netlists of ``signoff run signoff/primitives.toml``. Before is the last run on main, whose prim_cc_array netlist a scratch run at e07a2c7 reproduced byte for byte. After is the run at 1424d57. The other ten primitives keep the same count on every net.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +252,7 @@ benches/cc_array.sp holds every drain of prim_cc_array at the units' 0.90 V and 
 Results
 -------
 
-The mirror rows come from ``signoff run signoff/primitives.toml`` inside .ci/run at d643cb9, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. They are the same as in the run at 6e9d44f. The run ended SIGNOFF PASS with the six faults of that commit caught and prim_route through drc, lvs and pex. The cc_array_bits row comes from ``signoff run signoff/primitives.toml`` on the taps branch, with no commit yet, which ended SIGNOFF PASS with all seven faults caught. That run, pinned to 4 cores, gave the same mirror figures to six significant digits.
+The mirror rows come from ``signoff run signoff/primitives.toml`` inside .ci/run at d643cb9, on a clean clone with 2 cores, on the extracted netlists with RC parasitics. They are the same as in the run at 6e9d44f. The run ended SIGNOFF PASS with the six faults of that commit caught and prim_route through drc, lvs and pex. The cc_array_bits row comes from ``signoff run signoff/primitives.toml`` at 1424d57, which ended SIGNOFF PASS with all seven faults caught. That run, pinned to 4 cores, gave the same mirror figures to six significant digits.
 
 .. list-table::
    :header-rows: 1

@@ -15,6 +15,9 @@ Ports
    * - VDDH, VDDL, VSS
      - supply
      - 5 V stimulation supply, 1.8 V logic supply, the one ground
+   * - VDDHR, VSSR
+     - supply
+     - source straps of the PMOS and NMOS REF return switches, which the tile joins to VDDH and VSS at the pads
    * - IBIAS
      - VDDH
      - 8 uA reference current into the channel
@@ -41,7 +44,7 @@ Each bit's drain goes to a steering pair scaled with its weight (1 um at L = 0.5
 
 The mirror-input cascode feeds prim_mirror_p, whose output cascode gate switches between VCP and VDDH. The mirror generator has separate ports for the two cascode gates (CASC, CASCOUT) so that the channel can switch the output cascode alone, and the mirror_p bench ties them together. An upper PMOS cascode (100 um at L = 1 um) with its gate at VCN sits between the mirror's output and ELEC, as the upper NMOS cascode does on the sink side, because without it the mirror's output cascode carries almost all of VDDH at 0 Ohm and its bulk current moves the source current past the 2% load row (doc/design_review.rst, row R5). The two output paths are not break-before-make, because an overlap during a reversal can only share the DAC current between them, as the settling bench's reversal figures show.
 
-The REF return switches are a PMOS of 60 um and an NMOS of 20 um, both at L = 0.5 um. They are break-before-make by feedback, so that one opens before the other closes whatever the delays of the shifters. The NMOS return's gate rises only once the PMOS return's gate is high, and the PMOS return's gate falls only once the NMOS return's gate is low.
+The REF return switches are a PMOS of 60 um and an NMOS of 20 um, both at L = 0.5 um. They are break-before-make by feedback, so that one opens before the other closes whatever the delays of the shifters. The NMOS return's gate rises only once the PMOS return's gate is high, and the PMOS return's gate falls only once the NMOS return's gate is low. Each return's source is a pin of its own, VDDHR and VSSR, with its body on VDDH or VSS. REF's current then stays out of the PMOS mirror's supply strap and the units' ground strap, and a bench can read each switch's current at its pin.
 
 The balance switch is a transmission gate between ELEC and REF, an NMOS of 10 um and a PMOS of 20 um at L = 0.5 um. Its shifter is cross-coupled (latching_shifter) rather than ratioed, because balance is held between pulses, most of an implant's time, and a ratioed load would draw its current all that while. An hd inverter gives BAL's complement, and two pull-downs of 4 um driven at VDDL by BAL and its complement flip a pair of PMOS loads of 0.42 um at L = 1 um, so the stage draws no current in either state. Without VDDL both pull-downs are off and the pair keeps or takes either state, which is safe because the output and return switches stay open without VDDL.
 
@@ -56,7 +59,7 @@ Benches
    * - code_sweep
      - DC, LE high, codes 0 to 31 by one DC sweep in each direction into 10 kOhm between ELEC and REF
    * - load_sweep
-     - DC, code 31, 0 to 10 kOhm in 1 kOhm steps in each direction, with the bulk current of the sink output devices
+     - DC, code 31, 0 to 10 kOhm in 1 kOhm steps in each direction
    * - biphasic
      - transient, code 31, 100 us cathodic, 20 us with STIM_EN low, 100 us anodic, into 10 kOhm and 100 nF
    * - settling
@@ -68,7 +71,11 @@ Benches
    * - balance
      - transient, ELEC and REF ramped together from VSS to VDDH in 2 ms with BALEN high, for the switch resistance (STIM_EN low) and the open paths (STIM_EN high at code 31, each direction), then a 10 kOhm and 100 nF load precharged to 0.74 V, driven at code 31 until BALEN is written high and read 10 ms later, in each direction
 
-Every bench draws IBIAS from a cascoded pfet_g5v0d10v5 mirror, prints the IBIAS pin current, and writes its raw currents to its run folder. benches/measure.py, run after code_sweep and biphasic, recomputes full scale, DNL, INL and net charge from those files.
+Every bench draws IBIAS from a cascoded pfet_g5v0d10v5 mirror, prints the IBIAS pin current, and writes its raw currents to its run folder. benches/measure.py, run after code_sweep and biphasic, recomputes full scale, DNL, INL and net charge from those files, and prints the Newton iterations of the run, which no row judges.
+
+Every bench reads only the channel's pins and nets, never a device, because extraction renumbers the devices. ``make renamed`` runs the seven benches at tt on the schematic and on a copy whose 200 devices are renamed (dogstim/renamed.py), and compares the 19 figures that the rows judge. tests/test_renamed.py runs every bench on the renamed copy in CI.
+
+The settling bench reads each return switch's current at its source pin, VDDHR or VSSR. The series path through both carries the smaller of the two, counted only in the path's direction, into VDDHR and out of VSSR. Each pin also carries spikes of a few microamps, under 1 ns long, from its gate's edges and from REF's swing through the switch's own capacitance, so the bench averages each pin's current over 10 ns before it takes the smaller. A spike then counts by its charge, and the window stays well inside the break-before-make gap of about 25 ns. The plan's first reading, VSSR with the load current at REF, counts the charge of REF's own capacitance as overlap, because the NMOS return carries it when REF falls. In scratch runs of the settling bench, not kept, that reading gave 699 uA at tt, the two pins' forward currents without the average 0.10 uA at tt and 1.65 uA at ff_hot, and the drain currents of the schematic's two switches 0.00002 uA and 0.0015 uA.
 
 A bench voids its run, by printing a vector that does not exist, when it did not reach the state that it meant to measure.
 
@@ -87,7 +94,7 @@ The powerup bench simulates one channel. The cases with one pin loaded alone, wh
 Results on the schematic
 ------------------------
 
-These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 5c1cf62, on the schematic, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
+These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit d262ab4, on the schematic, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -184,15 +191,76 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - 0.0018
    * - return_overlap (uA)
      - at most 1
-     - 0.00002
-     - 0.00000001
-     - 0.0015
+     - 0.032
+     - 0.030
+     - 0.045
    * - reversal, stretch (uA)
      - at most 500
-     - 3,437
+     - 3,586
      - 2,273
-     - 4,504
+     - 4,476
 
 In the standby row the case with balance held read 0.00086, 0.00046 and 0.021 uA, and the case with balance open 0.00088, 0.00046 and 0.021 uA, at tt, ss_cold and ff_hot. Every pin current of both cases flows into the channel, so the sum of the pins' magnitudes gives the same figures as the signed sum did. ``signoff sim signoff/stim_channel.toml standby --corner`` at each corner, with the deck of 98fe961, read the same pin currents and figures to the five digits printed.
 
-The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.278 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.228 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all, and mean plus 3 sigma reads -52.8%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
+The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.278 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.228 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all, and mean minus 3 sigma reads -52.8% and mean plus 3 sigma 43.8%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
+
+Simulation cost
+---------------
+
+signoff will run every bench on Magic's RC netlist of the channel, so the benches' cost decides whether the channel's sign-off fits in CI. We measured it with the extracted prim_cc_array and prim_mirror_p in place of their schematics (``make bench-cost``), the two blocks that extract today.
+
+signoff runs ngspice with ngbehavior=hsa. In that mode a .dc solves a whole operating point at every point, from the devices' initial junction voltages, where plain ngspice starts from the last point. In scratch decks, not kept, a 10-point sweep of a twelve-stage chain of level-1 inverters at mid-supply took 148 iterations at every point in hsa, 1,480 in all, and 321 in all without it. The channel's operating point takes 101 Newton iterations sinking and 75 sourcing from a fresh start, just over ngspice's limit of 100, so 35 of the 64 code points at tt fell back to gmin stepping at about 226 iterations. code_sweep now allows 300 (itl1). The direct solve still fails at 15 codes, which then fall back to gmin stepping.
+
+Our target of 30 iterations a code point is out of reach in hsa, because every code point costs a whole operating point. The channel's bias network alone, cut out into a scratch deck, takes 34. Without hsa a point whose code does not change takes about 26 iterations, yet a code step still fell back to gmin stepping at most points (6,768 iterations for the 32 sink codes), so the channel's response to a bit flip is a second cause. The row study:sweep_iterations in signoff/pending holds this open.
+
+The table gives each bench at tt, one ngspice thread a run, with up to seven other simulations on the 8-core machine. "This deck" is code_sweep with itl1 = 300 at d262ab4, and ``make bench-cost`` made the extracted runs. The decks of e07a2c7 ran with one added line that writes the iterations. The array's taps are those of e07a2c7 (16,046 VSS resistors) or of 1424d57 (1,837), doc/primitives.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array and mirror
+     - code_sweep deck
+     - code_sweep
+     - Newton iterations
+     - points in gmin stepping
+     - biphasic
+     - Newton iterations
+   * - schematic
+     - e07a2c7
+     - 35 s
+     - 14,621
+     - 35
+     - 20 s
+     - 5,873
+   * - schematic
+     - this deck
+     - 31 s
+     - 13,042
+     - 15
+     - 21 s
+     - 5,873
+   * - extracted, taps of e07a2c7
+     - e07a2c7
+     - 1,128 s
+     - 20,321
+     - 55
+     - 331 s
+     - 6,013
+   * - extracted, taps of e07a2c7
+     - this deck
+     - 996 s
+     - 18,038
+     - 21
+     - 325 s
+     - 6,013
+   * - extracted, taps of 1424d57
+     - this deck
+     - 178 s
+     - 15,965
+     - 17
+     - 70 s
+     - 5,815
+
+With the two extracted blocks the taps bring code_sweep from 996 s to 178 s and biphasic from 325 s to 70 s, and the deck's iteration limit saves another 11% of code_sweep's iterations. The extracted runs differ from the schematic's at tt by at most 0.07 uA in full scale, 0.0004 LSB in DNL, 0.0014 LSB in INL and 0.04 percentage points in net charge.
+
+We estimate the channel's spec check from these runs. It runs code_sweep and biphasic 43 times each (three corners and 40 samples) and the other five benches three times each. On the schematic these runs add up to about 43 CPU minutes, and .ci/run at cd1c085 took 30.5 minutes for them on 2 cores, 1.4 times half the CPU time. With both blocks extracted at 1424d57, code_sweep takes 5.7 times as long and biphasic 3.3 times. Taking the other five benches at 3.3 times too, the check needs about 196 CPU minutes, which is about 140 minutes on 2 cores at the same rate, and the 80 mismatch samples are 85% of it. The whole channel brings the parasitics of every block and of its routing, so this is a lower bound. The channel's spec check on its extracted netlist does not fit in CI's 60 minutes with the benches as they stand.
