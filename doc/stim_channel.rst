@@ -158,7 +158,7 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - at most 2
      - 0.024
      - 0.024
-     - 0.024
+     - 0.025
    * - standby (uA)
      - at most 1
      - 0.00088
