@@ -142,7 +142,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - A code_sweep with extracted primitives took 12 min 40 s against 30 s.
      - serious
      - code_sweep allows the 101 Newton iterations of the channel's operating point, and the array's taps meet their rails once each.
-     - ``make bench-cost`` at d262ab4 and doc/stim_channel.rst (Simulation cost). The target of 30 iterations a code point and a VSS of hundreds of resistors are not met (signoff/pending).
+     - ``make bench-cost`` at d262ab4 and doc/stim_channel.rst (Simulation cost). .ci/run at 744d231 took 32.8 minutes on 2 cores. Not met are the target of 30 iterations a code point (signoff/pending) and a VSS of hundreds of resistors (doc/primitives.rst).
    * - T11
      - Benches reading device currents void once extraction renames devices.
      - serious

@@ -263,4 +263,4 @@ The table gives each bench at tt, one ngspice thread a run, with up to seven oth
 
 With the two extracted blocks the taps bring code_sweep from 996 s to 178 s and biphasic from 325 s to 70 s, and the deck's iteration limit saves another 11% of code_sweep's iterations. The extracted runs differ from the schematic's at tt by at most 0.07 uA in full scale, 0.0004 LSB in DNL, 0.0014 LSB in INL and 0.04 percentage points in net charge.
 
-We estimate the channel's spec check from these runs. It runs code_sweep and biphasic 43 times each (three corners and 40 samples) and the other five benches three times each. On the schematic these runs add up to about 43 CPU minutes, and .ci/run at cd1c085 took 30.5 minutes for them on 2 cores, 1.4 times half the CPU time. With both blocks extracted at 1424d57, code_sweep takes 5.7 times as long and biphasic 3.3 times. Taking the other five benches at 3.3 times too, the check needs about 196 CPU minutes, which is about 140 minutes on 2 cores at the same rate, and the 80 mismatch samples are 85% of it. The whole channel brings the parasitics of every block and of its routing, so this is a lower bound. The channel's spec check on its extracted netlist does not fit in CI's 60 minutes with the benches as they stand.
+We estimate the channel's spec check from these runs. It runs code_sweep and biphasic 43 times each (three corners and 40 samples) and the other five benches three times each. On the schematic these runs add up to about 43 CPU minutes, and .ci/run at 744d231 took 21.8 minutes for them on 2 cores, about half the CPU time. With both blocks extracted at 1424d57, code_sweep takes 5.7 times as long and biphasic 3.3 times. Taking the other five benches at 3.3 times too, the check needs about 196 CPU minutes, which is about 100 minutes on 2 cores, and the 80 mismatch samples are 85% of it. The whole channel brings the parasitics of every block and of its routing, so this is a lower bound. The channel's spec check on its extracted netlist does not fit in CI's 60 minutes with the benches as they stand.
