@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS := $(wildcard cells/*.py)
 GDS := $(patsubst cells/%.py,build/gds/%.gds,$(CELLS))
-SOURCES := $(wildcard dogstim/*.py)
+SOURCES := $(wildcard dogstim/*.py dogstim/channel/*.py)
 INSTALLED := build/installed.stamp
 
 .PHONY: all test unit sizing check-sizing check-placement bench-router renamed cascode-shorts bench-cost signoff pending clean
