@@ -30,7 +30,9 @@ UNCONNECTED = ["diff", "via3"]
 LABELLED = ["li", "met1", "met2", "met3", "met4"]
 MARKERS = ["nsdm", "psdm", "nwell", "hvi"]
 
-ELECTRODES = ["ELEC", "REF"]
+# Nets that leave the chip. VSSR and VDDHR are the return switches' source straps, joined to VSS and VDDH
+# only at the pads.
+ELECTRODES = ["ELEC", "REF", "VSSR", "VDDHR"]
 TOLERANCE_DBU = 1
 OWN_RING = {"NMOS": "P+", "PMOS": "N+"}
 OTHER_RING = {"P+": "N+", "N+": "P+"}

@@ -71,32 +71,30 @@ class Obstacles:
         self.index = {layer: {} for layer in LAYERS}
 
     def add(self, layer, box, owner):
-        item = (box, owner)
-        reach = HALF + SPACING[layer] + PITCH
+        item = (box.left, box.bottom, box.right, box.top, owner)
+        reach = SPACING[layer] + tech.GRID
+        buckets = self.index[layer]
         for column in range((box.left - reach) // PITCH, (box.right + reach) // PITCH + 1):
-            self.index[layer].setdefault(column, []).append(item)
+            for row in range((box.bottom - reach) // PITCH, (box.top + reach) // PITCH + 1):
+                buckets.setdefault((column, row), []).append(item)
 
     def clear(self, layer, box, net):
         """True if the box keeps the layer's spacing from every shape that it does not overlap or touch,
         and from every shape of another net."""
         space = SPACING[layer]
-        seen = set()
-        for column in range(box.left // PITCH - 1, box.right // PITCH + 2):
-            for item in self.index[layer].get(column, ()):
-                if id(item) in seen:
-                    continue
-                seen.add(id(item))
-                other, owner = item
-                gap = separation(box, other)
-                if gap < space and (owner != net or owner is None or gap > 0):
-                    return False
+        buckets = self.index[layer]
+        left, bottom, right, top = box.left, box.bottom, box.right, box.top
+        for column in range(left // PITCH, right // PITCH + 1):
+            for row in range(bottom // PITCH, top // PITCH + 1):
+                for other_left, other_bottom, other_right, other_top, owner in buckets.get((column, row), ()):
+                    dx = max(other_left - right, left - other_right, 0)
+                    dy = max(other_bottom - top, bottom - other_top, 0)
+                    if dx >= space or dy >= space:
+                        continue
+                    gap = math.hypot(dx, dy)
+                    if gap < space and (owner != net or owner is None or gap > 0):
+                        return False
         return True
-
-
-def separation(first, second):
-    dx = max(second.left - first.right, first.left - second.right, 0)
-    dy = max(second.bottom - first.top, first.bottom - second.top, 0)
-    return math.hypot(dx, dy)
 
 
 # ROUTER

@@ -40,8 +40,14 @@ def test_placement_check_passes_with_both_rings(tmp_path, device, second):
 
 
 @pytest.mark.parametrize("device, other", [(NFET, "N+"), (PFET, "P+")])
-def test_placement_check_fails_with_one_ring(tmp_path, device, other):
-    generated = guarded_device(device, "one_ring", drain="ELEC")
+@pytest.mark.parametrize("net", ["ELEC", "REF", "VSSR", "VDDHR"])
+def test_placement_check_fails_with_one_ring(tmp_path, device, other, net):
+    generated = guarded_device(device, "one_ring", drain=net)
     findings = checked(tmp_path, generated)
     assert len(findings) == 1
-    assert f"on ELEC has no second closed {other} ring" in findings[0]
+    assert f"on {net} has no second closed {other} ring" in findings[0]
+
+
+def test_placement_check_passes_one_ring_off_the_electrodes(tmp_path):
+    generated = guarded_device(NFET, "one_ring", drain="VSS_SENSE")
+    assert checked(tmp_path, generated) == []

@@ -186,3 +186,55 @@ def strap_landing(x, y, width=STRAP):
     """A square landing of the strap width centred on a point."""
     half = width // 2
     return db.Box(x - half, y - half, x + half, y + half)
+
+
+# PLACEMENT
+
+ROW_GAP = 8 * PITCH
+COLUMN_GAP = 4 * PITCH
+
+
+def place_rows(block, rows, row_gap=ROW_GAP, column_gap=COLUMN_GAP, left=0, bottom=0):
+    """Place groups in rows from the bottom up, each row from left to right, every origin on the grid.
+    Return the placed outline of each group by name."""
+    outlines = {}
+    y = bottom
+    for row in rows:
+        x = left
+        top = y
+        for placed in row:
+            box = placed.bbox()
+            outline = block.add(placed, on_track(x - box.left), on_track(y - box.bottom))
+            outlines[placed.name] = outline
+            x = outline.right + column_gap
+            top = max(top, outline.top)
+        y = top + row_gap
+    return outlines
+
+
+def ports_on_row(block, nets, row, first_column, step=3):
+    """Router-wired ports along one grid row."""
+    for index, net in enumerate(nets):
+        block.port(net, first_column + step * index, row)
+
+
+# FULL-SCALE STRAPS
+
+def strap_to_row(block, net, bars, row, pin=True):
+    """Straps on met2 from device bars straight up or down to a grid row, joined there on met1, with the
+    port pin over the first strap. Each landing on a bar is as tall as the bar and STRAP wide."""
+    draw = block.draw
+    y = row * PITCH
+    half = STRAP // 2
+    xs = []
+    for bar in bars:
+        x = round(bar.center().x / PITCH) * PITCH
+        via_array(draw, db.Box(x - half, bar.bottom, x + half, bar.top))
+        draw.rect("met2", x - half, min(bar.bottom, y - half), x + half, max(bar.top, y + half))
+        via_array(draw, strap_landing(x, y))
+        xs.append(x)
+    if len(xs) > 1:
+        draw.rect("met1", min(xs) - half, y - half, max(xs) + half, y + half)
+    if pin:
+        block.port_pins.append(Pin(net, "met2", strap_landing(xs[0], y)))
+    return xs
