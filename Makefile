@@ -4,7 +4,7 @@ GDS := $(patsubst cells/%.py,build/gds/%.gds,$(CELLS))
 SOURCES := $(wildcard dogstim/*.py dogstim/channel/*.py)
 INSTALLED := build/installed.stamp
 
-.PHONY: all test unit sizing check-sizing check-placement bench-router renamed cascode-shorts bench-cost signoff pending clean
+.PHONY: all test unit sizing check-sizing check-placement bench-router pictures renamed cascode-shorts bench-cost signoff pending clean
 .DELETE_ON_ERROR:
 
 all: $(GDS)
@@ -40,6 +40,13 @@ check-placement: all
 
 bench-router: $(INSTALLED)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.router_bench --seed 1
+
+# The block pictures in doc/pictures, drawn from the built GDS with the kit's layer colours. They are
+# committed, and only ever rewritten by this target.
+BLOCKS := stim_dac stim_sink_stage stim_source_stage stim_return stim_balance stim_bias
+
+pictures: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.picture $(patsubst %,build/gds/%.gds,$(BLOCKS)) --out doc/pictures
 
 # Every bench at tt on the schematic and on a copy with its devices renamed. signoff sim exits 1 while
 # a row of the channel has no figure, so the comparison decides: every bench must give figures in

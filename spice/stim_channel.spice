@@ -1,6 +1,9 @@
 * stim_channel, the biphasic current-stimulator channel
 .include "build/spice/prim_cc_array.spice"
-.include "build/spice/prim_mirror_p.spice"
+.include "build/spice/stim_source_stage.spice"
+.include "build/spice/stim_return.spice"
+.include "build/spice/stim_balance.spice"
+.include "build/spice/stim_bias.spice"
 
 * THICK-OXIDE CELLS
 * Logic and switch drivers of the VDDH domain.
@@ -9,47 +12,6 @@
 XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 .ends hv_inv
-
-.subckt hv_nand2 A B Y VDDH VSS
-XNA Y A MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XNB MID B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XPA Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
-XPB Y B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
-.ends hv_nand2
-
-.subckt hv_nor2 A B Y VDDH VSS
-XNA Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XNB Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XPA MID A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-XPB Y B MID VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
-.ends hv_nor2
-
-.subckt hv_driver A Y VDDH VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
-XP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
-.ends hv_driver
-
-* RETURN SWITCH SENSES
-* Each sense is a replica of its return switch at twice the width, ratioed against a weak load of
-* two long devices in series, so that it reports the switch on until the switch itself carries
-* about a microamp.
-* An inverter at mid-supply would report a PMOS return off while it still conducts milliamps.
-
-.subckt pmos_on_sense G Y VDDH VSS
-XSENSE N G VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5
-XLOAD1 N VDDH MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
-XLOAD2 MID VDDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
-XB1 N NB VDDH VSS hv_inv
-XB2 NB Y VDDH VSS hv_inv
-.ends pmos_on_sense
-
-.subckt nmos_off_sense G Y VDDH VSS
-XSENSE N G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5
-XLOAD1 N VSS MID VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XLOAD2 MID VSS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-XB1 N NB VDDH VSS hv_inv
-XB2 NB Y VDDH VSS hv_inv
-.ends nmos_off_sense
 
 * LEVEL SHIFTER
 * A ratioed stage with no latch: IN at VDDL pulls N low against a weak PMOS load, so OUT follows IN.
@@ -118,26 +80,8 @@ XLSB BAL BALB BALH BALHB VDDH VSS latching_shifter
 
 * BIAS
 * IBIAS feeds the reference unit under a replica cascode, 1/31 of the output cascode, so that the
-* reference sees the units' drain voltage at full scale. Unit-size sinks on VBN feed the PMOS diode
-* MPB, whose copies set VCN and VCN2. VCP comes from a PMOS diode.
-XSWI IBIAS BIAS VBN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
-XRC VBN VCN DREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
-XNB1 VPB VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-XPB VPB VPB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XPV1 VCN VPB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XVCN VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
-XPV2 VCN2 VPB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XVC2A VCN2 VCN2 V2A VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3
-XVC2B V2A V2A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3
-XNB2 VCP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-XVCP VCP VCP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
-
-* BIAS OFF
-XOFN VBN BIASB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XOFC VCN BIASB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XOF2 VCN2 BIASB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XOFP VPB BIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XOFQ VCP BIAS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+* reference sees the units' drain voltage at full scale.
+XBIAS IBIAS BIAS BIASB VBN VCN VCN2 VCP DREF VDDH VSS stim_bias
 
 * DAC CORE
 * VBN is the top of the reference stack, so the reference unit is diode-connected through its
@@ -169,35 +113,17 @@ XGK0 GSINK SINKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 XGS1 GSRC SRC VCN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 XGS0 GSRC SRCB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 
-* PMOS MIRROR
+* SOURCE STAGE
 * The output cascode's gate is VCP while sourcing and VDDH otherwise. The upper PMOS cascode at VCN
-* takes the voltage when ELEC is low, as the upper sink cascode does when ELEC is high. Without it
-* the output cascode carried 4.9 V at 0 Ohm, and its bulk current moved the source current by 6.6%
-* at ff_hot.
-XMIRROR MIN PO VCP GCASC VDDH prim_mirror_p
-XUP ELEC VCN PO VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1
-XGC1 GCASC SRCB VCP VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
-XGC0 GCASC SRC VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+* takes the voltage when ELEC is low, as the upper sink cascode does when ELEC is high.
+XSOURCE MIN ELEC VCP VCN SRC SRCB VDDH VSS stim_source_stage
 
 * RETURN SWITCHES
-* Break-before-make: the NMOS return turns on only once the PMOS return has stopped conducting, and
-* the PMOS return only once the NMOS return has. Strong drivers hold each gate against the coupling
-* of REF's swing through the other switch. Each return's source is its own pin, VDDHR and VSSR, which
-* the tile joins to VDDH and VSS at the pad, so that REF's current stays out of the mirror's supply and
-* the units' ground. Their bodies stay on VDDH and VSS.
-XNOR SRCB HION NGI VDDH VSS hv_nor2
-XNGB NGI NGN VDDH VSS hv_inv
-XNGD NGN NG VDDH VSS hv_driver
-XLOF NG LOOFF VDDH VSS nmos_off_sense
-XNAND SINK LOOFF PGI VDDH VSS hv_nand2
-XPGB PGI PGN VDDH VSS hv_inv
-XPGD PGN PG VDDH VSS hv_driver
-XHION PG HION VDDH VSS pmos_on_sense
-XRH REF PG VDDHR VDDH sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5
-XRL REF NG VSSR VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5
+* Break-before-make. Each return's source is its own pin, VDDHR and VSSR, which the tile joins to VDDH
+* and VSS at the pad, so that REF's current stays out of the mirror's supply and the units' ground.
+XRETURN SRCB SINK REF VDDH VDDHR VSS VSSR stim_return
 
 * BALANCE SWITCH
-XBN ELEC BALH REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
-XBP ELEC BALHB REF VDDH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
+XBALANCE ELEC REF BALH BALHB VDDH VSS stim_balance
 
 .ends stim_channel
