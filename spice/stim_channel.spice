@@ -1,5 +1,6 @@
 * stim_channel, the biphasic current-stimulator channel
 .include "build/spice/prim_cc_array.spice"
+.include "build/spice/stim_sink_stage.spice"
 .include "build/spice/stim_source_stage.spice"
 .include "build/spice/stim_return.spice"
 .include "build/spice/stim_balance.spice"
@@ -102,16 +103,10 @@ XSTON4 CS S4 D4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
 XSTOF4 DUMP S4B D4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
 XDC VDDH VCN DUMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=124 l=1
 
-* OUTPUT STAGE
+* SINK STAGE
 * The sink cascode and the mirror-input cascode share CS, and their gates switch between VCN and VSS.
 * The upper sink cascode at VCN2 takes the voltage when ELEC is high.
-XSC SK GSINK CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=124 l=1
-XUC ELEC VCN2 SK VSS sky130_fd_pr__nfet_g5v0d10v5 w=62 l=1
-XMC MIN GSRC CS VSS sky130_fd_pr__nfet_g5v0d10v5 w=124 l=1
-XGK1 GSINK SINK VCN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XGK0 GSINK SINKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XGS1 GSRC SRC VCN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XGS0 GSRC SRCB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+XSINK CS MIN ELEC VCN VCN2 SINK SINKB SRC SRCB VDDH VSS stim_sink_stage
 
 * SOURCE STAGE
 * The output cascode's gate is VCP while sourcing and VDDH otherwise. The upper PMOS cascode at VCN
