@@ -82,6 +82,12 @@ class Straps:
         return self.draw.rect("met1", left - half, y - half, right + half, y + half)
 
 
+def clear_of(box, column):
+    """The gap from a box to the landing square of a grid column."""
+    x = column * PITCH
+    return max(box.left - (x + HALF), (x - HALF) - box.right)
+
+
 def full_scale_port(block, net, column, row, width, height, layer):
     """A port pin larger than a landing square, centred on a grid node."""
     x, y = column * PITCH, row * PITCH
@@ -128,22 +134,24 @@ def dac(params, name):
 
     # ESCAPES
     # The array's buses stand 490 nm apart, off the router's 460 nm pitch, so no track reaches two
-    # neighbours. Each bus rises one row higher than the bus on its left and turns left on met1 to a
-    # grid node, which is the router's terminal for its net.
+    # neighbours. The outer buses turn outwards on met1 to a grid node one row above the bus beyond
+    # them, so that each turn passes over buses that have already ended. The node is the router's
+    # terminal for the net.
     pins = {net: array.pin(net).box.moved(array_x, array_y) for net in ARRAY_NETS}
-    first_row = row_of(max(pin.top for pin in pins.values()) + tech.MET1_SPACE + HALF)
+    first_row = row_of(ring_top + tech.MET1_SPACE + HALF)
+    middle = len(ARRAY_NETS) // 2
+    reach = LANDING + tech.MET2_SPACE
     for index, net in enumerate(ARRAY_NETS):
         pin = pins[net]
-        row = first_row + index
-        y = row * PITCH
         x = pin.center().x
-        column = (x - LANDING - tech.MET2_SPACE) // PITCH
+        y = (first_row + min(index, len(ARRAY_NETS) - 1 - index)) * PITCH
+        column = (x - reach) // PITCH if index <= middle else row_of(x + reach)
         draw.rect("met2", pin.left, pin.bottom, pin.right, y + HALF)
         draw.via_stack(x - HALF, y - HALF, x + HALF, y + HALF)
-        draw.rect("met1", column * PITCH - HALF, y - HALF, x + HALF, y + HALF)
+        draw.rect("met1", min(x, column * PITCH) - HALF, y - HALF, max(x, column * PITCH) + HALF, y + HALF)
         block.terminal(net, f"array.{net}", "met1",
                        db.Box(column * PITCH - HALF, y - HALF, column * PITCH + HALF, y + HALF))
-    escape_top = (first_row + len(ARRAY_NETS) - 1) * PITCH + HALF
+    escape_top = (first_row + middle) * PITCH + HALF
 
     # DUMP RUN
     dump_y = grid_floor(escape_top + tech.MET1_SPACE + STRAP // 2)
@@ -196,9 +204,13 @@ def dac(params, name):
               vddh_landing.top)
 
     # CONTROL PORTS
-    port_row = row_of(cs_y + STRAP // 2 + tech.MET2_SPACE + HALF)
-    for column, net in enumerate(CONTROL + ["VBN", "DREF", "VCN"]):
-        block.port(net, 1 + 3 * column, port_row)
+    # On met2 over the CS run, in every third column that keeps m2.2 from the CS joints
+    column = 1
+    for net in CONTROL + ["VBN", "DREF", "VCN"]:
+        while any(clear_of(joint, column) < tech.MET2_SPACE for joint in cs_joints):
+            column += 1
+        block.port(net, column, cs_row)
+        column += 3
 
     block.route(["VCN"] + ARRAY_NETS + CONTROL + ["VSS"])
     generated = block.generated()
