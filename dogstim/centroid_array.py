@@ -269,4 +269,5 @@ def centroid_array(params, name):
     generated.pins.append(Pin("VSS", "met1", ring_metal))
     draw.port("met1", "VSS", ring_metal)
     generated.instances = instances
+    generated.ring = outer
     return generated

@@ -1,5 +1,5 @@
 * stim_channel, the biphasic current-stimulator channel
-.include "build/spice/prim_cc_array.spice"
+.include "build/spice/stim_dac.spice"
 .include "build/spice/stim_sink_stage.spice"
 .include "build/spice/stim_source_stage.spice"
 .include "build/spice/stim_return.spice"
@@ -84,24 +84,11 @@ XLSB BAL BALB BALH BALHB VDDH VSS latching_shifter
 * reference sees the units' drain voltage at full scale.
 XBIAS IBIAS BIAS BIASB VBN VCN VCN2 VCP DREF VDDH VSS stim_bias
 
-* DAC CORE
+* DAC
 * VBN is the top of the reference stack, so the reference unit is diode-connected through its
-* replica cascode.
-XARRAY VBN D0 D1 D2 D3 D4 DREF VSS prim_cc_array
-
-* STEERING
-* A bit that is on goes to the cascode source CS, a bit that is off to DUMP, held by a dummy cascode.
-XSTON0 CS S0 D0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XSTOF0 DUMP S0B D0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XSTON1 CS S1 D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XSTOF1 DUMP S1B D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XSTON2 CS S2 D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
-XSTOF2 DUMP S2B D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
-XSTON3 CS S3 D3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
-XSTOF3 DUMP S3B D3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
-XSTON4 CS S4 D4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
-XSTOF4 DUMP S4B D4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
-XDC VDDH VCN DUMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=124 l=1
+* replica cascode. A bit that is on goes to the cascode source CS, a bit that is off to DUMP, which
+* a dummy cascode at VCN holds near CS.
+XDAC VBN DREF VCN S0 S0B S1 S1B S2 S2B S3 S3B S4 S4B CS VDDH VSS stim_dac
 
 * SINK STAGE
 * The sink cascode and the mirror-input cascode share CS, and their gates switch between VCN and VSS.

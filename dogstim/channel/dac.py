@@ -127,8 +127,7 @@ def dac(params, name):
     full_scale_port(block, "VSS", vss_column, vss_row, 2 * grid_floor(half), STRAP, "met1")
 
     # Join the ring's top side for the router, since the array's own VSS pin is its bottom side
-    tap = layout.layer(*tech.LAYERS["tap"])
-    ring_top = array_cell.bbox_per_layer(tap).top + array_y
+    ring_top = array.ring.top + array_y
     block.terminal("VSS", "array.VSS.top", "met1",
                    db.Box(ring.left, ring_top - ring.height(), ring.right, ring_top))
 
