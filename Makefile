@@ -61,25 +61,27 @@ renamed: all
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m dogstim.renamed \
 		--compare build/renamed/schematic/spec/values.csv build/renamed/devices/spec/values.csv
 
-# code_sweep and biphasic at tt with the extracted array and PMOS mirror of the last primitives run in
-# place of their schematics, one bench at a time, with the seconds of each.
+# code_sweep and biphasic at tt with the extracted blocks of the last primitives run in place of their
+# schematics, one bench at a time, with the seconds of each.
 EXTRACTED ?= build/signoff/primitives/netlists
+EXTRACTED_BLOCKS ?= $(BLOCKS)
 COST := build/bench_cost
 
 bench-cost: all
-	@test -f $(EXTRACTED)/prim_cc_array.spice -a -f $(EXTRACTED)/prim_mirror_p.spice || \
-		{ echo "no extracted prim_cc_array and prim_mirror_p in $(EXTRACTED)"; exit 1; }
+	@for block in $(EXTRACTED_BLOCKS); do \
+		test -f $(EXTRACTED)/$$block.spice || { echo "no extracted $$block in $(EXTRACTED)"; exit 1; }; \
+	done
 	@mkdir -p $(COST)
-	sed -e 's#"build/spice/prim_cc_array.spice"#"$(EXTRACTED)/prim_cc_array.spice"#' \
-		-e 's#"build/spice/prim_mirror_p.spice"#"$(EXTRACTED)/prim_mirror_p.spice"#' \
-		spice/stim_channel.spice > $(COST)/stim_channel.spice
-	@grep -q '$(EXTRACTED)/prim_cc_array.spice' $(COST)/stim_channel.spice && \
-		grep -q '$(EXTRACTED)/prim_mirror_p.spice' $(COST)/stim_channel.spice
+	cp spice/stim_channel.spice $(COST)/stim_channel.spice
+	@for block in $(EXTRACTED_BLOCKS); do \
+		sed -i "s#\"build/spice/$$block.spice\"#\"$(EXTRACTED)/$$block.spice\"#" $(COST)/stim_channel.spice; \
+		grep -q "$(EXTRACTED)/$$block.spice" $(COST)/stim_channel.spice || { echo "no include of $$block"; exit 1; }; \
+	done
 	@for bench in code_sweep biphasic; do \
 		start=$$(date +%s); \
 		signoff sim signoff/stim_channel.toml $$bench --corner tt --samples 0 \
 			-D schematic=$(COST)/stim_channel.spice --out $(COST)/$$bench || exit 1; \
-		echo "$$bench with $(EXTRACTED): $$(( $$(date +%s) - start )) s"; \
+		echo "$$bench with $(EXTRACTED_BLOCKS) from $(EXTRACTED): $$(( $$(date +%s) - start )) s"; \
 	done
 
 # load_sweep at the three corners with each short of tests/cases/cascode_short/ in a copy of the

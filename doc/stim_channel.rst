@@ -1,7 +1,7 @@
 Channel schematic
 =================
 
-spice/stim_channel.spice is the channel's schematic, a SPICE netlist kept as source rather than generated, after the plan in the architecture (The channel, Circuit). It instances the unit-source array (prim_cc_array) and the PMOS mirror (prim_mirror_p) from the generators' netlists in build/spice/, the kit's sky130_fd_sc_hd latches and gates, and thick-oxide devices of the kit. Every row of the specification is measured on it before any layout exists.
+spice/stim_channel.spice is the channel's schematic, a SPICE netlist kept as source rather than generated, after the plan in the architecture (The channel, Circuit). It instances the six analog blocks (stim_dac, stim_sink_stage, stim_source_stage, stim_return, stim_balance and stim_bias) from the generators' netlists in build/spice/, which doc/channel_blocks.rst describes, the kit's sky130_fd_sc_hd latches and gates, and the thick-oxide devices of the level shifters. Every row of the specification is measured on it before the channel is laid out.
 
 Ports
 -----

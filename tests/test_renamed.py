@@ -122,7 +122,7 @@ def test_command_fails_on_a_missing_run(tmp_path):
 
 
 # BENCHES ON THE RENAMED COPY
-# Each judged bench at tt on the schematic with its 200 devices renamed, behind the header that signoff
+# Each judged bench at tt on the schematic with its 315 devices renamed, behind the header that signoff
 # gives it. A bench that read a device by name would stop on the missing vector. make renamed compares
 # the figures with the schematic's.
 
@@ -147,7 +147,7 @@ def renamed_copy(tmp_path_factory):
     if result.returncode != 0:
         pytest.fail(f"make all exited with {result.returncode}:\n{result.stderr[-2000:]}")
     text, count = renamed.renamed_devices(renamed.inlined(renamed.SCHEMATIC))
-    assert count == 200
+    assert count == 315
     path = tmp_path_factory.mktemp("renamed") / "stim_channel.spice"
     path.write_text(text)
     return path
