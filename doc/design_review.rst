@@ -3,7 +3,7 @@ Review table of the channel plan
 
 This table tracks each case raised against the channel plan to the test, bench row, fault or run that covers it. F and M rows are the serious and minor findings of the design review of the channel plan, S rows its second review, T and TM rows the later rounds under the review's numbers, and R rows faults found in our own runs. Failing cases come from the reviewers' reading and schematic ngspice checks without parasitics, except in R rows, which name their runs.
 
-"Run at d262ab4" and "run at 5c1cf62" are ``signoff run signoff/stim_channel.toml`` at those commits, and .ci/run runs ``make test``, sign-off included. Channel rows stay open until the channel is laid out and extracted.
+"Run at 189a33e" and "run at 5c1cf62" are ``signoff run signoff/stim_channel.toml`` at those commits, and .ci/run runs ``make test``, sign-off included. Channel rows stay open until the channel is laid out and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -17,12 +17,12 @@ This table tracks each case raised against the channel plan to the test, bench r
      - At the plan's 0.70 V unit drain, full scale fell to 234.1 uA at ff_hot against 235.6 uA.
      - serious
      - VCN keeps the units 0.35 V above Vdsat, and the reference has a replica cascode.
-     - code_sweep read 247.63 to 247.88 uA and INL at most 0.057 LSB (run at d262ab4).
+     - code_sweep read 247.61 to 247.88 uA and INL at most 0.057 LSB (run at 189a33e).
    * - F2
      - Sinking into 0 Ohm, the sink cascode's bulk current moved load_sink to 2.69% at ff_hot.
      - serious
      - An upper NMOS cascode at VCN2 takes the excess voltage.
-     - load_sink read at most 0.070% (run at d262ab4), and bulk current 0.17 uA at ff_hot (local run recorded at ab06f65).
+     - load_sink read at most 0.070% (run at 189a33e), and bulk current 0.17 uA at ff_hot (local run recorded at ab06f65).
    * - F3
      - With the sink cascode shorted the load change stayed at 0.4% to 1.2%.
      - serious
@@ -42,7 +42,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - Without VDDL the cross-coupled shifters resolved by mismatch, and up to 248 uA reached ELEC.
      - serious
      - Ratioed shifters (R6), and a loaded powerup bench with VDDL loss.
-     - powerup read at most 0.0069 uA (run at d262ab4).
+     - powerup read at most 0.0069 uA (run at 189a33e).
    * - F7
      - The dlxtp_1 latch has no reset, so one channel in four would stimulate at power-up.
      - serious
@@ -77,12 +77,12 @@ This table tracks each case raised against the channel plan to the test, bench r
      - A short-channel bench mirror added up to 8% to IBIAS.
      - minor
      - A cascoded bench mirror, and every bench prints IBIAS.
-     - IBIAS read 8.00 to 8.03 uA (run at d262ab4).
+     - IBIAS read 8.00 to 8.03 uA (run at 189a33e).
    * - M6
      - The headroom table left out 0.26 V on the 100 nF.
      - minor
      - The table includes it.
-     - charge_balance read -0.097% at ss_cold (run at d262ab4).
+     - charge_balance read -0.097% at ss_cold (run at 189a33e).
    * - M7
      - A one-step centroid tolerance would pass bit 4 in two edge rows.
      - minor
@@ -117,7 +117,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - The powerup bench loads only ELEC to REF, so a return left closed reads about 0 uA.
      - not graded
      - Each pin is also loaded alone, with the VDDH current checked.
-     - powerup_supply read 0.33 to 0.49 uA (run at d262ab4). powerup_pins waits for a shorter bench.
+     - powerup_supply read 0.33 to 0.49 uA (run at 189a33e). powerup_pins waits for a shorter bench.
    * - S2
      - No bench sets BALEN or bounds the balance switch.
      - not graded
@@ -127,7 +127,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - The settling bench reversed one way only.
      - not graded
      - It reverses both ways, and return_overlap bounds the current through both returns.
-     - return_overlap read at most 0.045 uA at the VDDHR and VSSR pins (run at d262ab4). The reversal stretch row reads 2,273 to 4,476 uA, as that review expected.
+     - return_overlap read at most 0.104 uA at the VDDHR and VSSR pins (run at 189a33e). The reversal stretch row reads 3,714 to 5,898 uA, as that review expected.
    * - S4
      - An electrode device with only its inner ring passed.
      - not graded
@@ -137,7 +137,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - With the planned cascode_short, load_source read 0.047% to 0.061%.
      - serious
      - The fault shorts the whole output stage.
-     - ``make cascode-shorts`` at d262ab4 read load_source 0.052%, 0.061% and 0.047% with the mirror's output cascode shorted, 1.92%, 1.53% and 2.63% with the upper PMOS cascode shorted, and 10.2%, 8.8% and 12.3% with both (tt, ss_cold, ff_hot). The cascode_short fault comes with the layout.
+     - ``make cascode-shorts`` at 189a33e, with the shorts inside stim_source_stage, read load_source 0.052%, 0.061% and 0.047% with the mirror's output cascode shorted, 1.92%, 1.53% and 2.63% with the upper PMOS cascode shorted, and 10.2%, 8.8% and 12.3% with both (tt, ss_cold, ff_hot). The cascode_short fault comes with the channel's layout.
    * - T10
      - A code_sweep with extracted primitives took 12 min 40 s against 30 s.
      - serious
@@ -147,12 +147,12 @@ This table tracks each case raised against the channel plan to the test, bench r
      - Benches reading device currents void once extraction renames devices.
      - serious
      - Benches read only pins and nets. The return switches' sources are the pins VDDHR and VSSR.
-     - ``make renamed`` at d262ab4 gave the same 19 figures on the schematic and on its copy with 200 devices renamed. tests/test_renamed.py runs every bench on the renamed copy.
+     - ``make renamed`` at 189a33e gave the same 19 figures on the schematic and on its copy with all 331 devices renamed. tests/test_renamed.py runs every bench on the renamed copy.
    * - T12
      - A P+ second ring may not sit in an N-well.
      - serious
      - Each electrode PMOS gets its own well.
-     - DRC of source_stage. Open, no layout yet.
+     - ``signoff run signoff/primitives.toml`` at 189a33e passed drc, lvs and pex of stim_source_stage, whose upper PMOS cascode sits in an N-well island 2.9 um from the mirror's well inside its P+ second ring. ``make check-placement`` at that commit passed the second-ring rule on all six blocks, with ELEC, REF, VSSR and VDDHR as electrode nets.
    * - T13
      - Channels side by side put ELEC and REF against control pins.
      - serious
@@ -162,12 +162,12 @@ This table tracks each case raised against the channel plan to the test, bench r
      - With BALEN high the ratioed shifter drew 4.22 to 4.53 uA (``signoff sim`` at 2078645 with both cases).
      - serious
      - A cross-coupled BALEN shifter.
-     - standby read at most 0.021 uA (run at d262ab4).
+     - standby read at most 0.025 uA (run at 189a33e).
    * - T15
      - signoff/pending called the built balance switch unbuilt.
      - serious
      - benches/balance.sp gives the balance rows.
-     - At most 0.346 kOhm, 0.047 mV and 0.0018 uA (run at d262ab4).
+     - At most 0.357 kOhm, 0.048 mV and 0.0024 uA (run at 189a33e).
    * - T16
      - Three subcircuits were defined twice.
      - serious
@@ -206,8 +206,8 @@ This table tracks each case raised against the channel plan to the test, bench r
    * - TM3
      - One via1 is rated about 0.29 mA, against 248 uA on CS and DUMP.
      - minor
-     - Two vias at each landing.
-     - A router test that counts them. Not run yet.
+     - CS and DUMP are drawn by the cell code, not the router, with two vias or more at each landing.
+     - tests/test_dac.py traces CS and DUMP through the built stim_dac and requires two vias or more at each of their 10 and 12 landings, and finds a landing left with one via. It passed in the local pytest run at 189a33e.
    * - TM4
      - signoff/pending lacked the supply regulator and the 4x4 tile.
      - minor
@@ -252,4 +252,4 @@ This table tracks each case raised against the channel plan to the test, bench r
      - In 3 of 40 biphasic samples the channel gave no pulse.
      - serious
      - The latch's missing capacitance (T18).
-     - charge_balance_mc missed at -52.8% (run at d262ab4).
+     - charge_balance_mc missed at -53.1% (run at 189a33e).

@@ -73,7 +73,7 @@ Benches
 
 Every bench draws IBIAS from a cascoded pfet_g5v0d10v5 mirror, prints the IBIAS pin current, and writes its raw currents to its run folder. benches/measure.py, run after code_sweep and biphasic, recomputes full scale, DNL, INL and net charge from those files, and prints the Newton iterations of the run, which no row judges.
 
-Every bench reads only the channel's pins and nets, never a device, because extraction renumbers the devices. ``make renamed`` runs the seven benches at tt on the schematic and on a copy whose 200 devices are renamed (dogstim/renamed.py), and compares the 19 figures that the rows judge. tests/test_renamed.py runs every bench on the renamed copy in CI.
+Every bench reads only the channel's pins and nets, never a device, because extraction renumbers the devices. ``make renamed`` runs the seven benches at tt on the schematic and on a copy whose 331 devices are all renamed (dogstim/renamed.py), and compares the 19 figures that the rows judge. tests/test_renamed.py runs every bench on the renamed copy in CI.
 
 The settling bench reads each return switch's current at its source pin, VDDHR or VSSR. The series path through both carries the smaller of the two, counted only in the path's direction, into VDDHR and out of VSSR. Each pin also carries spikes of a few microamps, under 1 ns long, from its gate's edges and from REF's swing through the switch's own capacitance, so the bench averages each pin's current over 10 ns before it takes the smaller. A spike then counts by its charge, and the window stays well inside the break-before-make gap of about 25 ns. The plan's first reading, VSSR with the load current at REF, counts the charge of REF's own capacitance as overlap, because the NMOS return carries it when REF falls. In scratch runs of the settling bench, not kept, that reading gave 699 uA at tt, the two pins' forward currents without the average 0.10 uA at tt and 1.65 uA at ff_hot, and the drain currents of the schematic's two switches 0.00002 uA and 0.0015 uA.
 
@@ -94,7 +94,7 @@ The powerup bench simulates one channel. The cases with one pin loaded alone, wh
 Results on the schematic
 ------------------------
 
-These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit d262ab4, on the schematic, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
+These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 189a33e, on the schematic built on the six blocks, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -106,33 +106,33 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - ff_hot
    * - full_scale_sink (uA)
      - 235.6 to 260.4
-     - 247.78
-     - 247.82
+     - 247.77
+     - 247.79
      - 247.77
    * - full_scale_source (uA)
      - 235.6 to 260.4
-     - 247.76
-     - 247.63
+     - 247.75
+     - 247.61
      - 247.88
    * - dnl_sink (LSB)
      - at most 0.5
-     - 0.0097
-     - 0.0097
+     - 0.0098
+     - 0.0098
      - 0.0099
    * - dnl_source (LSB)
      - at most 0.5
      - 0.0137
-     - 0.0108
+     - 0.0109
      - 0.0230
    * - inl_sink (LSB)
      - at most 0.5
-     - 0.0455
-     - 0.0468
+     - 0.0457
+     - 0.0471
      - 0.0447
    * - inl_source (LSB)
      - at most 0.5
-     - 0.0507
-     - 0.0569
+     - 0.0508
+     - 0.0570
      - 0.0561
    * - load_sink (%)
      - at most 2
@@ -141,34 +141,34 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - 0.070
    * - load_source (%)
      - at most 2
-     - 0.017
-     - 0.032
-     - 0.0092
+     - 0.016
+     - 0.031
+     - 0.0091
    * - charge_balance (%)
      - -3 to 3
-     - -0.025
+     - -0.023
      - -0.097
-     - 0.034
+     - 0.035
    * - settling_sink (us)
      - at most 2
      - 0.052
-     - 0.051
-     - 0.053
+     - 0.052
+     - 0.052
    * - settling_source (us)
      - at most 2
-     - 0.024
-     - 0.024
-     - 0.025
+     - 0.022
+     - 0.016
+     - 0.022
    * - standby (uA)
      - at most 1
-     - 0.00088
-     - 0.00046
-     - 0.021
+     - 0.0013
+     - 0.00071
+     - 0.025
    * - powerup (uA)
      - at most 1
      - 0.0069
      - 0.0065
-     - 0.0067
+     - 0.0065
    * - powerup_supply (uA)
      - at most 10
      - 0.39
@@ -176,33 +176,33 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - 0.49
    * - balance_resistance (kOhm)
      - at most 1
-     - 0.343
-     - 0.329
-     - 0.346
+     - 0.357
+     - 0.345
+     - 0.357
    * - balance_residual (mV)
      - at most 10
-     - 0.047
+     - 0.048
      - 0.045
      - 0.042
    * - balance_paths_open (uA)
      - at most 1
      - 0.0014
      - 0.0013
-     - 0.0018
+     - 0.0024
    * - return_overlap (uA)
      - at most 1
-     - 0.032
-     - 0.030
-     - 0.045
+     - 0.034
+     - 0.028
+     - 0.104
    * - reversal, stretch (uA)
      - at most 500
-     - 3,586
-     - 2,273
-     - 4,476
+     - 4,187
+     - 3,714
+     - 5,898
 
-In the standby row the case with balance held read 0.00086, 0.00046 and 0.021 uA, and the case with balance open 0.00088, 0.00046 and 0.021 uA, at tt, ss_cold and ff_hot. Every pin current of both cases flows into the channel, so the sum of the pins' magnitudes gives the same figures as the signed sum did. ``signoff sim signoff/stim_channel.toml standby --corner`` at each corner, with the deck of 98fe961, read the same pin currents and figures to the five digits printed.
+In the standby row the case with balance held read 0.0013, 0.00071 and 0.025 uA, and the case with balance open 0.0013, 0.00071 and 0.025 uA, at tt, ss_cold and ff_hot.
 
-The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.278 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.228 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all, and mean minus 3 sigma reads -52.8% and mean plus 3 sigma 43.8%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
+The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.279 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.224 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all (0.02 nC a phase), and mean minus 3 sigma reads -53.1% and mean plus 3 sigma 43.9%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
 
 Simulation cost
 ---------------

@@ -64,7 +64,8 @@ class NetRoute:
 # OBSTACLES
 # Shapes are kept as rectangles with an owner: a net's own pins and wires, or None for any shape that
 # belongs to no net being routed. A shape blocks every net but its owner, and blocks its owner too
-# where a new shape would come near it without touching. Shapes are filed by column of pitch width.
+# where a new shape would come near it without touching. Each shape is filed in every square
+# of pitch size that it comes within the spacing of, so a query reads only the squares under its box.
 
 class Obstacles:
     def __init__(self):

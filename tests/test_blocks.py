@@ -10,7 +10,7 @@ from dogstim.channel.block import STRAP, Block, Part, group, strap_to_row, via_a
 from dogstim.device import UnitDevice
 from dogstim.layout import Drawing, new_layout
 from dogstim.router import PITCH
-from geometry import device_mismatch, gate_sizes, netlist_sizes, read_flat
+from geometry import device_mismatch, gate_sizes, netlist_sizes, read, read_flat
 
 VIA = tech.LAYERS["via"]
 LABELS = [tech.LAYERS[f"{metal}_label"] for metal in ("met1", "met2", "met3")]
@@ -82,6 +82,7 @@ BLOCKS = {
     "stim_balance": (BALANCE, "ELEC REF BALH BALHB VDDH VSS"),
 }
 BODY = {"n": "VSS", "p": "VDDH"}
+ALL_BLOCKS = ["stim_dac", "stim_sink_stage", "stim_source_stage", "stim_return", "stim_balance", "stim_bias"]
 
 
 def listed_devices(generated):
@@ -122,10 +123,11 @@ def test_block_draws_its_netlist(written_cell, name):
     assert device_mismatch(gate_sizes(read_flat(path)), netlist_sizes(generated.spice())) == []
 
 
-@pytest.mark.parametrize("name", BLOCKS)
+# A block's sub-cells keep their own labels, so only the top cell's are read
+@pytest.mark.parametrize("name", ALL_BLOCKS)
 def test_every_port_is_labelled_on_a_grid_node(written_cell, name):
     generated, path = written_cell(name)
-    layout = read_flat(path)
+    layout = read(path)
     found = {}
     for layer in LABELS:
         index = layout.find_layer(*layer)
@@ -213,3 +215,24 @@ def test_full_scale_pins_hold_two_vias(written_cell, name, nets):
         pin = generated.pin(net).box
         assert pin.width() >= STRAP
         assert vias.interacting(db.Region(pin)).count() >= 2, net
+
+
+# PMOS LENGTH BAND
+# Wide pfet_g5v0d10v5 fingers of L 1.5 to 2.5 um draw tenths of a microamp of bulk current in the kit's
+# model (doc/design_review.rst, row R1), so no block may use that band.
+
+def in_band(length_um):
+    return 1.5 <= length_um <= 2.5
+
+
+@pytest.mark.parametrize("length, inside", [(1.45, False), (1.5, True), (2.5, True), (2.55, False)])
+def test_band_edges(length, inside):
+    assert in_band(length) == inside
+
+
+@pytest.mark.parametrize("name", ["stim_source_stage", "stim_return", "stim_balance", "stim_bias"])
+def test_no_pmos_length_in_the_bulk_current_band(written_cell, name):
+    generated, _ = written_cell(name)
+    lengths = {item.length_um for item in generated.instances if item.model == tech.DEVICES["p"]}
+    assert lengths
+    assert [length for length in lengths if in_band(length)] == []

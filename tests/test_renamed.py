@@ -122,7 +122,7 @@ def test_command_fails_on_a_missing_run(tmp_path):
 
 
 # BENCHES ON THE RENAMED COPY
-# Each judged bench at tt on the schematic with its 315 devices renamed, behind the header that signoff
+# Each judged bench at tt on the schematic with every kit device renamed, behind the header that signoff
 # gives it. A bench that read a device by name would stop on the missing vector. make renamed compares
 # the figures with the schematic's.
 
@@ -146,8 +146,11 @@ def renamed_copy(tmp_path_factory):
                             text=True)
     if result.returncode != 0:
         pytest.fail(f"make all exited with {result.returncode}:\n{result.stderr[-2000:]}")
-    text, count = renamed.renamed_devices(renamed.inlined(renamed.SCHEMATIC))
-    assert count == 315
+    original = renamed.inlined(renamed.SCHEMATIC)
+    text, count = renamed.renamed_devices(original)
+    kit_devices = [line for line in original.splitlines()
+                   if line.upper().startswith("X") and re.search(r"\bsky130_fd_pr__\w+", line)]
+    assert count == len(kit_devices) == 331
     path = tmp_path_factory.mktemp("renamed") / "stim_channel.spice"
     path.write_text(text)
     return path

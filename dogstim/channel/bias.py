@@ -47,10 +47,11 @@ def bias(name):
     block = Block(name, PORTS)
     layout = block.layout
     rows = [
-        [group(layout, f"{name}_switches", SWITCHES), group(layout, f"{name}_diodes", DIODES)],
+        [group(layout, f"{name}_diodes", DIODES)],
+        [group(layout, f"{name}_switches", SWITCHES)],
         [group(layout, f"{name}_loads", LOADS)],
     ]
-    outlines = place_rows(block, rows)
+    outlines = place_rows(block, rows, row_gap=6 * PITCH)
     top = max(outline.top for outline in outlines.values())
     ports_on_row(block, PORTS, top // PITCH + 3, 2)
     block.route(NET_ORDER)

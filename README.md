@@ -13,7 +13,7 @@ make test   # runs the unit tests, the placement check and the three signoff run
 
 The package needs Python 3.11 with klayout and pytest from PyPI. The first target that needs them runs `pip install -e ".[test]"` unless both already import. `make test` also needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under `PDK_ROOT`. `.ci/run` checks for those tools and calls `make test`.
 
-Six more targets serve the design work.
+Seven more targets serve the design work.
 
 | Target | Does |
 |---|---|
@@ -21,7 +21,8 @@ Six more targets serve the design work.
 | `make check-placement` | runs our placement check on every cell of signoff/primitives.toml and signoff/mim_array.toml |
 | `make bench-router` | routes a fixed field of 60 nets over 150 by 130 um and prints the router's figures (doc/primitives.rst) |
 | `make renamed` | runs every channel bench at tt on the schematic and on a copy with its devices renamed, and compares the figures (doc/stim_channel.rst) |
-| `make bench-cost` | times code_sweep and biphasic at tt with the extracted prim_cc_array and prim_mirror_p of the last primitives run, or of `EXTRACTED=folder`, in place of their schematics |
+| `make pictures` | draws each channel block's GDS with the kit's layer colours into doc/pictures/ (doc/channel_blocks.rst) |
+| `make bench-cost` | times code_sweep and biphasic at tt with the extracted channel blocks of the last primitives run, or of `EXTRACTED=folder`, in place of their schematics, or only those named in `EXTRACTED_BLOCKS` |
 | `make cascode-shorts` | runs load_sweep at the three corners with each short of tests/cases/cascode_short/ in a copy of the schematic (doc/design_review.rst, T9) |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is printed at the end of `make test`.
@@ -48,6 +49,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | common-centroid array | dogstim/centroid_array.py | unit device, bit weights, pattern, dummy ring |
 | MIM array | dogstim/mim_array.py | unit width and length, bit weights, pattern, dummy ring |
 | router | dogstim/router.py | placed cell, routing area, track origin, nets in order with their pins |
+| channel blocks | dogstim/channel/ | one module a block of the channel, on the groups, ports and straps of dogstim/channel/block.py (doc/channel_blocks.rst) |
 
 Each generator returns the drawn cell with its pins and the SPICE subcircuit made from the same parameter record. The subcircuit holds one instance for every finger or MIM unit, never m=N, because the kit's mismatch model gives an m=N instance one draw for all its copies. A parameter that breaks a design rule raises an error that names the parameter and the rule, and `make` then stops without writing that cell's GDS.
 
@@ -55,9 +57,9 @@ Each generator returns the drawn cell with its pins and the SPICE subcircuit mad
 
 | Configuration | Cells |
 |---|---|
-| signoff/primitives.toml | prim_nfet, prim_pfet (a unit device in its ring), prim_mirror_n, prim_mirror_p (1:1 cascoded mirrors at 248 uA), prim_mirror_edge (a 1:3 mirror of narrow fingers), prim_ring_p, prim_ring_n (the smallest device in each ring type), prim_cc_array (the 31 unit sources and the reference unit in common centroid), prim_elec_nfet, prim_elec_pfet (electrode devices with a second ring), prim_route (a five-transistor amplifier wired by the router) |
+| signoff/primitives.toml | prim_nfet, prim_pfet (a unit device in its ring), prim_mirror_n, prim_mirror_p (1:1 cascoded mirrors at 248 uA), prim_mirror_edge (a 1:3 mirror of narrow fingers), prim_ring_p, prim_ring_n (the smallest device in each ring type), prim_cc_array (the 31 unit sources and the reference unit in common centroid), prim_elec_nfet, prim_elec_pfet (electrode devices with a second ring), prim_route (a five-transistor amplifier wired by the router), and the channel's six analog blocks stim_dac, stim_sink_stage, stim_source_stage, stim_return, stim_balance, stim_bias (doc/channel_blocks.rst) |
 | signoff/mim_array.toml | mim_array6 (the 6-bit test array of MIM units for the SAR of the next release, doc/mim_array.rst) |
-| signoff/stim_channel.toml | stim_channel, the schematic netlist spice/stim_channel.spice and its seven benches, with no layout yet (doc/stim_channel.rst) |
+| signoff/stim_channel.toml | stim_channel, the schematic netlist spice/stim_channel.spice on the blocks' subcircuits, and its seven benches, with no channel layout yet (doc/stim_channel.rst) |
 
 ## Own checks and studies
 
