@@ -94,7 +94,7 @@ The powerup bench simulates one channel. The cases with one pin loaded alone, wh
 Results on the schematic
 ------------------------
 
-These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 189a33e, on the schematic built on the six blocks, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
+These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 36d708b, on the schematic built on the six blocks, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -197,12 +197,12 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
    * - reversal, stretch (uA)
      - at most 500
      - 4,187
-     - 3,714
+     - 3,704
      - 5,898
 
 In the standby row the case with balance held read 0.0013, 0.00071 and 0.025 uA, and the case with balance open 0.0013, 0.00071 and 0.025 uA, at tt, ss_cold and ff_hot.
 
-The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.279 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.224 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all (0.02 nC a phase), and mean minus 3 sigma reads -53.1% and mean plus 3 sigma 43.9%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
+The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.279 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.223 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all (0.02 nC a phase), and mean minus 3 sigma reads -52.7% and mean plus 3 sigma 43.6%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
 
 Simulation cost
 ---------------

@@ -1,11 +1,12 @@
 import re
 from collections import defaultdict
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
 
 from dogstim.channel.block import via_array
-from dogstim.channel.dac import bar_landing
+from dogstim.channel.dac import Dac, bar_landing, steering_parts
 from dogstim.layout import Drawing, new_layout
 from dogstim.technology import RuleError
 from geometry import MET1, device_mismatch, gate_sizes, netlist_sizes, read_flat, region
@@ -48,7 +49,7 @@ def test_steering_pair_scales_with_the_bit(built, bit):
     for name, nets in ((f"STON_{bit}", ("CS", f"S{bit}", f"D{bit}", "VSS")),
                        (f"STOF_{bit}", ("DUMP", f"S{bit}B", f"D{bit}", "VSS"))):
         fingers = found[name]
-        assert len(fingers) == 2 ** bit
+        assert len(fingers) == max(1, 2 ** bit // 4)
         assert {finger[:2] for finger in fingers} == {(nets, NFET)}
         assert sum(finger[2] for finger in fingers) == 2 ** bit
         assert {finger[3] for finger in fingers} == {0.5}
@@ -147,3 +148,15 @@ def test_a_short_bar_is_widened_to_the_strap():
     assert landing.width() == 1000 and landing.height() == 400
     layout = new_layout()
     assert len(via_array(Drawing(layout, layout.create_cell("bar")), landing)) >= 2
+
+
+@pytest.mark.parametrize("widest, fingers", [(4.0, [1, 1, 1, 2, 4]), (1.0, [1, 2, 4, 8, 16])])
+def test_steering_fingers_grow_before_their_count(widest, fingers):
+    parts = steering_parts(replace(Dac(), widest_steering_finger=widest), "STON", "CS", "")
+    assert [part.unit.fingers for part in parts] == fingers
+    assert [part.unit.width * part.unit.fingers for part in parts] == [1, 2, 4, 8, 16]
+
+
+def test_steering_finger_that_splits_no_bit_evenly_is_refused():
+    with pytest.raises(RuleError):
+        steering_parts(replace(Dac(), widest_steering_finger=3.0), "STON", "CS", "")

@@ -23,13 +23,25 @@ GROUP_GAP = 1000
 class Dac:
     array: CentroidArray = field(default_factory=lambda: CentroidArray(unit_source()))
     steering: UnitDevice = UnitDevice("n", width=1.0, length=0.5, fingers=1, dummies=0)
+    widest_steering_finger: float = 4.0
     dump: UnitDevice = UnitDevice("n", width=31.0, length=1.0, fingers=4, dummies=0, gate_side="right")
 
 
 def steering_parts(params, prefix, drain, gate_suffix):
-    """One device a bit, of 2^k fingers of the steering finger, on the bit's drain net at its source."""
-    return [Part(f"{prefix}_{bit}", replace(params.steering, fingers=2 ** bit), drain, f"S{bit}{gate_suffix}",
-                 f"D{bit}") for bit in range(BITS)]
+    """One device a bit, on the bit's drain net at its source, 2^k times the steering finger's W in all.
+    Its fingers grow to the widest steering finger before their count grows, because every finger is a
+    device of its own in simulation, and 62 one-micron fingers slowed code_sweep by a quarter."""
+    parts = []
+    for bit in range(BITS):
+        total = params.steering.width * 2 ** bit
+        width = min(total, params.widest_steering_finger)
+        fingers = round(total / width)
+        if abs(fingers * width - total) > 1e-9:
+            raise tech.RuleError("widest_steering_finger", "bit weight",
+                                 f"bit {bit}'s {total:g} um is no whole number of {width:g} um fingers")
+        unit = replace(params.steering, width=width, fingers=fingers)
+        parts.append(Part(f"{prefix}_{bit}", unit, drain, f"S{bit}{gate_suffix}", f"D{bit}"))
+    return parts
 
 
 def add_mirrored(block, placed, x, y):
