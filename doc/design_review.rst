@@ -3,7 +3,7 @@ Review table of the channel plan
 
 This table tracks each case raised against the channel plan to the test, bench row, fault or run that covers it. F and M rows are the serious and minor findings of the design review of the channel plan, S rows its second review, T and TM rows the later rounds under the review's numbers, and R rows faults found in our own runs. Failing cases come from the reviewers' reading and schematic ngspice checks without parasitics, except in R rows, which name their runs.
 
-"Run at 36d708b" and "run at 5c1cf62" are ``signoff run signoff/stim_channel.toml`` at those commits, and .ci/run runs ``make test``, sign-off included. Channel rows stay open until the channel is laid out and extracted.
+"Run at 43ad4a1" and "run at 5c1cf62" are ``signoff run signoff/stim_channel.toml`` at those commits, and .ci/run runs ``make test``, sign-off included. Channel rows stay open until the channel is laid out and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -17,12 +17,12 @@ This table tracks each case raised against the channel plan to the test, bench r
      - At the plan's 0.70 V unit drain, full scale fell to 234.1 uA at ff_hot against 235.6 uA.
      - serious
      - VCN keeps the units 0.35 V above Vdsat, and the reference has a replica cascode.
-     - code_sweep read 247.61 to 247.88 uA and INL at most 0.057 LSB (run at 36d708b).
+     - code_sweep read 247.61 to 247.88 uA and INL at most 0.057 LSB (run at 43ad4a1).
    * - F2
      - Sinking into 0 Ohm, the sink cascode's bulk current moved load_sink to 2.69% at ff_hot.
      - serious
      - An upper NMOS cascode at VCN2 takes the excess voltage.
-     - load_sink read at most 0.070% (run at 36d708b), and bulk current 0.17 uA at ff_hot (local run recorded at ab06f65).
+     - load_sink read at most 0.070% (run at 43ad4a1), and bulk current 0.17 uA at ff_hot (local run recorded at ab06f65).
    * - F3
      - With the sink cascode shorted the load change stayed at 0.4% to 1.2%.
      - serious
@@ -42,7 +42,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - Without VDDL the cross-coupled shifters resolved by mismatch, and up to 248 uA reached ELEC.
      - serious
      - Ratioed shifters (R6), and a loaded powerup bench with VDDL loss.
-     - powerup read at most 0.0069 uA (run at 36d708b).
+     - powerup read at most 0.0069 uA (run at 43ad4a1).
    * - F7
      - The dlxtp_1 latch has no reset, so one channel in four would stimulate at power-up.
      - serious
@@ -77,12 +77,12 @@ This table tracks each case raised against the channel plan to the test, bench r
      - A short-channel bench mirror added up to 8% to IBIAS.
      - minor
      - A cascoded bench mirror, and every bench prints IBIAS.
-     - IBIAS read 8.00 to 8.03 uA (run at 36d708b).
+     - IBIAS read 8.00 to 8.03 uA (run at 43ad4a1).
    * - M6
      - The headroom table left out 0.26 V on the 100 nF.
      - minor
      - The table includes it.
-     - charge_balance read -0.097% at ss_cold (run at 36d708b).
+     - charge_balance read -0.096% at ss_cold (run at 43ad4a1).
    * - M7
      - A one-step centroid tolerance would pass bit 4 in two edge rows.
      - minor
@@ -117,7 +117,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - The powerup bench loads only ELEC to REF, so a return left closed reads about 0 uA.
      - not graded
      - Each pin is also loaded alone, with the VDDH current checked.
-     - powerup_supply read 0.33 to 0.49 uA (run at 36d708b). powerup_pins waits for a shorter bench.
+     - powerup_supply read 0.33 to 0.49 uA (run at 43ad4a1). powerup_pins waits for a shorter bench.
    * - S2
      - No bench sets BALEN or bounds the balance switch.
      - not graded
@@ -127,7 +127,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - The settling bench reversed one way only.
      - not graded
      - It reverses both ways, and return_overlap bounds the current through both returns.
-     - return_overlap read at most 0.104 uA at the VDDHR and VSSR pins (run at 36d708b). The reversal stretch row reads 3,704 to 5,898 uA, as that review expected.
+     - return_overlap read at most 0.096 uA at the VDDHR and VSSR pins (run at 43ad4a1). The reversal stretch row reads 3,382 to 5,791 uA, as that review expected.
    * - S4
      - An electrode device with only its inner ring passed.
      - not graded
@@ -142,7 +142,7 @@ This table tracks each case raised against the channel plan to the test, bench r
      - A code_sweep with extracted primitives took 12 min 40 s against 30 s.
      - serious
      - code_sweep allows the 101 Newton iterations of the channel's operating point, and the array's taps meet their rails once each.
-     - ``make bench-cost`` at d262ab4 and doc/stim_channel.rst (Simulation cost). .ci/run at 744d231 took 32.8 minutes on 2 cores. Not met are the target of 30 iterations a code point (signoff/pending) and a VSS of hundreds of resistors (doc/primitives.rst).
+     - ``make bench-cost`` at d262ab4, and at 43ad4a1 with the six blocks extracted (683 s for code_sweep and 220 s for biphasic against 45 s and 20 s on the schematic), in doc/stim_channel.rst (Simulation cost). .ci/run at 744d231 took 32.8 minutes on 2 cores. Not met are the target of 30 iterations a code point (signoff/pending) and a VSS of hundreds of resistors (doc/primitives.rst).
    * - T11
      - Benches reading device currents void once extraction renames devices.
      - serious
@@ -162,12 +162,12 @@ This table tracks each case raised against the channel plan to the test, bench r
      - With BALEN high the ratioed shifter drew 4.22 to 4.53 uA (``signoff sim`` at 2078645 with both cases).
      - serious
      - A cross-coupled BALEN shifter.
-     - standby read at most 0.025 uA (run at 36d708b).
+     - standby read at most 0.025 uA (run at 43ad4a1).
    * - T15
      - signoff/pending called the built balance switch unbuilt.
      - serious
      - benches/balance.sp gives the balance rows.
-     - At most 0.357 kOhm, 0.048 mV and 0.0024 uA (run at 36d708b).
+     - At most 0.357 kOhm, 0.048 mV and 0.0024 uA (run at 43ad4a1).
    * - T16
      - Three subcircuits were defined twice.
      - serious
@@ -252,4 +252,4 @@ This table tracks each case raised against the channel plan to the test, bench r
      - In 3 of 40 biphasic samples the channel gave no pulse.
      - serious
      - The latch's missing capacitance (T18).
-     - charge_balance_mc missed at -52.7% (run at 36d708b).
+     - charge_balance_mc missed at -52.4% (run at 43ad4a1).

@@ -94,7 +94,7 @@ The powerup bench simulates one channel. The cases with one pin loaded alone, wh
 Results on the schematic
 ------------------------
 
-These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 36d708b, on the schematic built on the six blocks, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
+These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 43ad4a1, on the schematic built on the six blocks, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -111,18 +111,18 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - 247.77
    * - full_scale_source (uA)
      - 235.6 to 260.4
-     - 247.75
+     - 247.76
      - 247.61
      - 247.88
    * - dnl_sink (LSB)
      - at most 0.5
-     - 0.0098
+     - 0.0097
      - 0.0098
      - 0.0099
    * - dnl_source (LSB)
      - at most 0.5
      - 0.0137
-     - 0.0109
+     - 0.0108
      - 0.0230
    * - inl_sink (LSB)
      - at most 0.5
@@ -131,7 +131,7 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - 0.0447
    * - inl_source (LSB)
      - at most 0.5
-     - 0.0508
+     - 0.0507
      - 0.0570
      - 0.0561
    * - load_sink (%)
@@ -147,7 +147,7 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
    * - charge_balance (%)
      - -3 to 3
      - -0.023
-     - -0.097
+     - -0.096
      - 0.035
    * - settling_sink (us)
      - at most 2
@@ -193,32 +193,32 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` at com
      - at most 1
      - 0.034
      - 0.028
-     - 0.104
+     - 0.096
    * - reversal, stretch (uA)
      - at most 500
-     - 4,187
-     - 3,704
-     - 5,898
+     - 3,382
+     - 3,707
+     - 5,791
 
 In the standby row the case with balance held read 0.0013, 0.00071 and 0.025 uA, and the case with balance open 0.0013, 0.00071 and 0.025 uA, at tt, ss_cold and ff_hot.
 
-The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.279 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.223 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all (0.02 nC a phase), and mean minus 3 sigma reads -52.7% and mean plus 3 sigma 43.6%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
+The mismatch rows over 40 samples at tt read at most 0.279 LSB (dnl_sink), 0.279 LSB (dnl_source), 0.204 LSB (inl_sink at mean plus 3 sigma) and 0.226 LSB (inl_source). charge_balance_mc is missed. Samples 9, 12 and 17 gave no pulse at all (0.02 nC a phase), and mean minus 3 sigma reads -52.4% and mean plus 3 sigma 43.4%. In each of them the STIM_EN latch takes its 1 while LE is high and loses it when LE falls, with D held. The kit's netlist of the hd cells carries no parasitic capacitance, and with 1 fF on the latch's nodes a_560_425# and a_711_21# and 0.3 fF on a_654_47# all three samples held their bit (doc/design_review.rst, row T18). The channel carries no such capacitors, because the extracted latch row brings its own.
 
 Simulation cost
 ---------------
 
-signoff will run every bench on Magic's RC netlist of the channel, so the benches' cost decides whether the channel's sign-off fits in CI. We measured it with the extracted prim_cc_array and prim_mirror_p in place of their schematics (``make bench-cost``), the two blocks that extract today.
+signoff will run every bench on Magic's RC netlist of the channel, so the benches' cost decides whether the channel's sign-off fits in CI. We measure it with the extracted blocks of the last primitives run in place of their schematics (``make bench-cost``). Before the blocks existed, the target swapped in the extracted prim_cc_array and prim_mirror_p.
 
 signoff runs ngspice with ngbehavior=hsa. In that mode a .dc solves a whole operating point at every point, from the devices' initial junction voltages, where plain ngspice starts from the last point. In scratch decks, not kept, a 10-point sweep of a twelve-stage chain of level-1 inverters at mid-supply took 148 iterations at every point in hsa, 1,480 in all, and 321 in all without it. The channel's operating point takes 101 Newton iterations sinking and 75 sourcing from a fresh start, just over ngspice's limit of 100, so 35 of the 64 code points at tt fell back to gmin stepping at about 226 iterations. code_sweep now allows 300 (itl1). The direct solve still fails at 15 codes, which then fall back to gmin stepping.
 
 Our target of 30 iterations a code point is out of reach in hsa, because every code point costs a whole operating point. The channel's bias network alone, cut out into a scratch deck, takes 34. Without hsa a point whose code does not change takes about 26 iterations, yet a code step still fell back to gmin stepping at most points (6,768 iterations for the 32 sink codes), so the channel's response to a bit flip is a second cause. The row study:sweep_iterations in signoff/pending holds this open.
 
-The table gives each bench at tt, one ngspice thread a run, with up to seven other simulations on the 8-core machine. "This deck" is code_sweep with itl1 = 300 at d262ab4, and ``make bench-cost`` made the extracted runs. The decks of e07a2c7 ran with one added line that writes the iterations. The array's taps are those of e07a2c7 (16,046 VSS resistors) or of 1424d57 (1,837), doc/primitives.rst.
+The table gives each bench at tt, one ngspice thread a run, with up to seven other simulations on the 8-core machine. "This deck" is code_sweep with itl1 = 300, as at d262ab4 and 43ad4a1, and ``make bench-cost`` made the extracted runs. The first five rows ran at d262ab4, before the blocks. The last two ran at 43ad4a1, on the schematic of the six blocks and with all six blocks extracted by ``signoff run signoff/primitives.toml`` at that commit. The extracted code_sweep shared the machine with a whole channel run, and the schematic's runs had it to themselves. The decks of e07a2c7 ran with one added line that writes the iterations. The array's taps are those of e07a2c7 (16,046 VSS resistors) or of 1424d57 (1,837), doc/primitives.rst.
 
 .. list-table::
    :header-rows: 1
 
-   * - Array and mirror
+   * - Netlists
      - code_sweep deck
      - code_sweep
      - Newton iterations
@@ -260,7 +260,23 @@ The table gives each bench at tt, one ngspice thread a run, with up to seven oth
      - 17
      - 70 s
      - 5,815
+   * - blocks, schematic
+     - this deck
+     - 45 s
+     - 13,014
+     - 12
+     - 20 s
+     - 5,706
+   * - blocks, all six extracted
+     - this deck
+     - 683 s
+     - 15,999
+     - 16
+     - 220 s
+     - 5,572
 
 With the two extracted blocks the taps bring code_sweep from 996 s to 178 s and biphasic from 325 s to 70 s, and the deck's iteration limit saves another 11% of code_sweep's iterations. The extracted runs differ from the schematic's at tt by at most 0.07 uA in full scale, 0.0004 LSB in DNL, 0.0014 LSB in INL and 0.04 percentage points in net charge.
 
-We estimate the channel's spec check from these runs. It runs code_sweep and biphasic 43 times each (three corners and 40 samples) and the other five benches three times each. On the schematic these runs add up to about 43 CPU minutes, and .ci/run at 744d231 took 21.8 minutes for them on 2 cores, about half the CPU time. With both blocks extracted at 1424d57, code_sweep takes 5.7 times as long and biphasic 3.3 times. Taking the other five benches at 3.3 times too, the check needs about 196 CPU minutes, which is about 100 minutes on 2 cores, and the 80 mismatch samples are 85% of it. The whole channel brings the parasitics of every block and of its routing, so this is a lower bound. The channel's spec check on its extracted netlist does not fit in CI's 60 minutes with the benches as they stand.
+With the six blocks extracted, code_sweep takes 15 times as long as on the schematic and biphasic 11 times. The extracted blocks differ from the schematic at tt by 0.10 uA in full scale, 0.0004 LSB in DNL, 0.004 LSB in INL and 0.02 percentage points in net charge.
+
+We estimate the channel's spec check from these runs. It runs code_sweep and biphasic 43 times each (three corners and 40 samples) and the other five benches three times each. At the rates of the extracted blocks, code_sweep and biphasic alone need about 650 CPU minutes, against about 47 on the schematic of the blocks. The whole channel brings the parasitics of the shifters, the latch row and the top-level wiring on top, so this is a lower bound. The channel's spec check on its extracted netlist does not fit in CI's 60 minutes with the benches and the blocks as they stand. The blocks' guard rings, contacted every 0.36 um, are where we look first (doc/channel_blocks.rst, Checks).
