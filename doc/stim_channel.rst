@@ -73,7 +73,7 @@ Benches
 
 Every bench draws IBIAS from a cascoded pfet_g5v0d10v5 mirror, prints the IBIAS pin current, and writes its raw currents to its run folder. benches/measure.py, run after code_sweep and biphasic, recomputes full scale, DNL, INL and net charge from those files, and prints the Newton iterations of the run, which no row judges.
 
-Every bench reads only the channel's pins and nets, never a device, because extraction renumbers the devices. ``make renamed`` runs the seven benches at tt on the schematic and on a copy whose 331 devices are all renamed (dogstim/renamed.py), and compares the 19 figures that the rows judge. tests/test_renamed.py runs every bench on the renamed copy in CI.
+Every bench reads only the channel's pins and nets, never a device, because extraction renumbers the devices. ``make renamed`` runs the seven benches at tt on the schematic and on a copy with every device renamed (dogstim/renamed.py), and compares the 19 figures that the rows judge. tests/test_renamed.py runs every bench on the renamed copy in CI.
 
 The settling bench reads each return switch's current at its source pin, VDDHR or VSSR. The series path through both carries the smaller of the two, counted only in the path's direction, into VDDHR and out of VSSR. Each pin also carries spikes of a few microamps, under 1 ns long, from its gate's edges and from REF's swing through the switch's own capacitance, so the bench averages each pin's current over 10 ns before it takes the smaller. A spike then counts by its charge, and the window stays well inside the break-before-make gap of about 25 ns. The plan's first reading, VSSR with the load current at REF, counts the charge of REF's own capacitance as overlap, because the NMOS return carries it when REF falls. In scratch runs of the settling bench, not kept, that reading gave 699 uA at tt, the two pins' forward currents without the average 0.10 uA at tt and 1.65 uA at ff_hot, and the drain currents of the schematic's two switches 0.00002 uA and 0.0015 uA.
 

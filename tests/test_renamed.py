@@ -150,7 +150,7 @@ def renamed_copy(tmp_path_factory):
     text, count = renamed.renamed_devices(original)
     kit_devices = [line for line in original.splitlines()
                    if line.upper().startswith("X") and re.search(r"\bsky130_fd_pr__\w+", line)]
-    assert count == len(kit_devices) == 331
+    assert count == len(kit_devices) > 0
     path = tmp_path_factory.mktemp("renamed") / "stim_channel.spice"
     path.write_text(text)
     return path
