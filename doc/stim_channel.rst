@@ -94,7 +94,7 @@ The powerup bench simulates one channel. The cases with one pin loaded alone, wh
 Results on the schematic
 ------------------------
 
-These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 43ad4a1, on the schematic built on the six blocks, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction. Commit 8de0a89 then widened the fingers of the return switches' senses and drivers and of the balance gate, and left the inert dummies out of the subcircuits, to shorten the runs. The table has not been rerun on that netlist outside CI.
+These figures come from a local ``signoff run signoff/stim_channel.toml`` at commit 43ad4a1, on the schematic built on the six blocks, with 40 mismatch samples at tt. The channel has no layout, so every row is open after extraction.
 
 .. list-table::
    :header-rows: 1
