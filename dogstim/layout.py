@@ -28,11 +28,6 @@ class Instance:
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} "
                 f"{self.model} w={self.width_um:g} l={self.length_um:g}")
 
-    @property
-    def inert(self):
-        """True for a device whose four terminals are one net, such as a dummy at its rail."""
-        return len({self.drain, self.gate, self.source, self.bulk}) == 1
-
 
 @dataclass
 class Capacitor:
@@ -72,15 +67,8 @@ class Generated:
         return self.pin(net).box.moved(x, y)
 
     def spice(self):
-        # Leave out every device whose four terminals are one net. It carries no current, the kit's LVS
-        # ignores it, and each one costs the channel's benches simulation time. The layout keeps it,
-        # and only the placement check can prove it there.
-        return self.listing(lambda device: not getattr(device, "inert", False))
-
-    def listing(self, keep=lambda device: True):
-        """The subcircuit with every drawn device, or with those that keep accepts."""
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines.extend(device.line() for device in self.instances if keep(device))
+        lines.extend(device.line() for device in self.instances)
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

@@ -8,7 +8,7 @@ import pytest
 from dogstim import technology as tech
 from dogstim.channel.block import STRAP, Block, Part, group, strap_to_row, via_array
 from dogstim.device import UnitDevice
-from dogstim.layout import Drawing, Instance, new_layout
+from dogstim.layout import Drawing, new_layout
 from dogstim.router import PITCH
 from geometry import device_mismatch, gate_sizes, netlist_sizes, read, read_flat
 
@@ -120,7 +120,7 @@ def test_block_lists_todays_schematic_devices(written_cell, name):
 @pytest.mark.parametrize("name", BLOCKS)
 def test_block_draws_its_netlist(written_cell, name):
     generated, path = written_cell(name)
-    assert device_mismatch(gate_sizes(read_flat(path)), netlist_sizes(generated.listing())) == []
+    assert device_mismatch(gate_sizes(read_flat(path)), netlist_sizes(generated.spice())) == []
 
 
 # A block's sub-cells keep their own labels, so only the top cell's are read
@@ -236,22 +236,3 @@ def test_no_pmos_length_in_the_bulk_current_band(written_cell, name):
     lengths = {item.length_um for item in generated.instances if item.model == tech.DEVICES["p"]}
     assert lengths
     assert [length for length in lengths if in_band(length)] == []
-
-
-# INERT DEVICES
-# A device whose four terminals are one net is drawn and listed, and left out of the subcircuit.
-
-@pytest.mark.parametrize("nets, inert", [(("VSS", "VSS", "VSS", "VSS"), True), (("S", "S", "S", "B"), False),
-                                         (("D", "S", "S", "S"), False), (("S", "S", "D", "S"), False)])
-def test_inert_device(nets, inert):
-    device = Instance("D0", tech.DEVICES["n"], *nets, 1.0, 0.5, dummy=True)
-    assert device.inert == inert
-
-
-def test_subcircuit_leaves_out_only_inert_devices(written_cell):
-    generated, _ = written_cell("prim_mirror_p")
-    listed = set(generated.listing().splitlines())
-    written = set(generated.spice().splitlines())
-    inert = {item.line() for item in generated.instances if item.inert}
-    assert inert and written == listed - inert
-    assert any(item.dummy and not item.inert for item in generated.instances)

@@ -87,7 +87,7 @@ def test_drawn_gates_match_netlist(tmp_path):
     generated = build()
     path = tmp_path / "array.gds"
     generated.layout.write(str(path))
-    assert device_mismatch(gate_sizes(read_flat(path)), netlist_sizes(generated.listing())) == []
+    assert device_mismatch(gate_sizes(read_flat(path)), netlist_sizes(generated.spice())) == []
 
 
 def test_every_port_is_labelled():

@@ -70,7 +70,7 @@ def test_array_devices_are_the_arrays_own(built, written_cell):
 
 def test_drawn_gates_match_the_netlist(built):
     generated, layout = built
-    assert device_mismatch(gate_sizes(layout), netlist_sizes(generated.listing())) == []
+    assert device_mismatch(gate_sizes(layout), netlist_sizes(generated.spice())) == []
 
 
 # FULL-SCALE LANDINGS

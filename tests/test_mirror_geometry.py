@@ -11,7 +11,7 @@ MIRRORS = ["prim_mirror_n", "prim_mirror_p"]
 def test_drawn_gates_match_netlist_devices(written_cell, name):
     generated, path = written_cell(name)
     drawn = gate_sizes(read_flat(path))
-    listed = netlist_sizes(generated.listing())
+    listed = netlist_sizes(generated.spice())
 
     assert len(listed) == len(generated.instances)
     assert len(drawn) == len(listed)
@@ -31,7 +31,7 @@ def test_missing_gate_poly_is_reported(written_cell):
     gate = next((region(layout, POLY) & region(layout, DIFF)).each()).bbox()
     erase(layout, POLY, gate)
 
-    listed = netlist_sizes(generated.listing())
+    listed = netlist_sizes(generated.spice())
     problems = device_mismatch(gate_sizes(layout), listed)
     assert any("in the netlist but not drawn" in problem for problem in problems)
     assert any(f"{len(listed) - 1} gates drawn, {len(listed)} devices" in problem for problem in problems)
@@ -39,7 +39,7 @@ def test_missing_gate_poly_is_reported(written_cell):
 
 def test_missing_netlist_device_is_reported(written_cell):
     generated, path = written_cell("prim_mirror_n")
-    text = generated.listing()
+    text = generated.spice()
     dropped = text.replace(netlist_lines(text)[0] + "\n", "", 1)
 
     listed = netlist_sizes(dropped)

@@ -68,7 +68,7 @@ def test_devices_total_width_length_and_nets(stage, written_cell):
 
 def test_drawn_gates_match_netlist_devices(stage):
     generated, path = stage
-    assert device_mismatch(gate_sizes(read_flat(path)), netlist_sizes(generated.listing())) == []
+    assert device_mismatch(gate_sizes(read_flat(path)), netlist_sizes(generated.spice())) == []
 
 
 def test_every_full_scale_landing_holds_two_vias(stage):

@@ -10,8 +10,8 @@ GAP = 8 * PITCH
 
 @dataclass(frozen=True)
 class Balance:
-    nmos: UnitDevice = UnitDevice("n", width=10.0, length=0.5, fingers=1, dummies=0)
-    pmos: UnitDevice = UnitDevice("p", width=10.0, length=0.5, fingers=2, dummies=0)
+    nmos: UnitDevice = UnitDevice("n", width=5.0, length=0.5, fingers=2, dummies=0)
+    pmos: UnitDevice = UnitDevice("p", width=5.0, length=0.5, fingers=4, dummies=0)
 
 
 def balance(params, name):

@@ -39,18 +39,18 @@ NAND = (
 )
 BUFFERS = inverter("NGB", "NGI", "NGN") + inverter("PGB", "PGI", "PGN")
 DRIVERS = (
-    Part("NGD_N", nmos(10), "NG", "NGN", "VSS"),
-    Part("NGD_P", pmos(10, fingers=2), "NG", "NGN", "VDDH"),
-    Part("PGD_N", nmos(10), "PG", "PGN", "VSS"),
-    Part("PGD_P", pmos(10, fingers=2), "PG", "PGN", "VDDH"),
+    Part("NGD_N", nmos(5, fingers=2), "NG", "NGN", "VSS"),
+    Part("NGD_P", pmos(5, fingers=4), "NG", "NGN", "VDDH"),
+    Part("PGD_N", nmos(5, fingers=2), "PG", "PGN", "VSS"),
+    Part("PGD_P", pmos(5, fingers=4), "PG", "PGN", "VDDH"),
 )
 OFF_SENSE = (
-    Part("OFF_SENSE", nmos(10, fingers=4), "OFF_SENSE", "NG", "VSS"),
+    Part("OFF_SENSE", nmos(5, fingers=8), "OFF_SENSE", "NG", "VSS"),
     Part("OFF_LOAD1", pmos(0.42, 20), "OFF_SENSE", "VSS", "OFF_MID"),
     Part("OFF_LOAD2", pmos(0.42, 20), "OFF_MID", "VSS", "VDDH"),
 ) + inverter("OFF_B1", "OFF_SENSE", "OFF_SENSE_B") + inverter("OFF_B2", "OFF_SENSE_B", "LOOFF")
 ON_SENSE = (
-    Part("ON_SENSE", pmos(15, fingers=8), "ON_SENSE", "PG", "VDDH"),
+    Part("ON_SENSE", pmos(7.5, fingers=16), "ON_SENSE", "PG", "VDDH"),
     Part("ON_LOAD1", nmos(0.42, 20), "ON_SENSE", "VDDH", "ON_MID"),
     Part("ON_LOAD2", nmos(0.42, 20), "ON_MID", "VDDH", "VSS"),
 ) + inverter("ON_B1", "ON_SENSE", "ON_SENSE_B") + inverter("ON_B2", "ON_SENSE_B", "HION")

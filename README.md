@@ -51,7 +51,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | router | dogstim/router.py | placed cell, routing area, track origin, nets in order with their pins |
 | channel blocks | dogstim/channel/ | one module a block of the channel, on the groups, ports and straps of dogstim/channel/block.py (doc/channel_blocks.rst) |
 
-Each generator returns the drawn cell with its pins and the SPICE subcircuit made from the same parameter record. The subcircuit holds one instance for every finger or MIM unit, never m=N, because the kit's mismatch model gives an m=N instance one draw for all its copies. It leaves out a dummy transistor whose four terminals are one net, which carries no current and which LVS ignores, so that the channel's benches do not simulate it. A parameter that breaks a design rule raises an error that names the parameter and the rule, and `make` then stops without writing that cell's GDS.
+Each generator returns the drawn cell with its pins and the SPICE subcircuit made from the same parameter record. The subcircuit holds one instance for every finger or MIM unit, never m=N, because the kit's mismatch model gives an m=N instance one draw for all its copies. A parameter that breaks a design rule raises an error that names the parameter and the rule, and `make` then stops without writing that cell's GDS.
 
 ## Sign-off configurations
 
