@@ -209,9 +209,24 @@ Simulation cost
 
 signoff will run every bench on Magic's RC netlist of the channel, so the benches' cost decides whether the channel's sign-off fits in CI. We measure it with the extracted blocks of the last primitives run in place of their schematics (``make bench-cost``). Before the blocks existed, the target swapped in the extracted prim_cc_array and prim_mirror_p.
 
-signoff runs ngspice with ngbehavior=hsa. In that mode a .dc solves a whole operating point at every point, from the devices' initial junction voltages, where plain ngspice starts from the last point. In scratch decks, not kept, a 10-point sweep of a twelve-stage chain of level-1 inverters at mid-supply took 148 iterations at every point in hsa, 1,480 in all, and 321 in all without it. The channel's operating point takes 101 Newton iterations sinking and 75 sourcing from a fresh start, just over ngspice's limit of 100, so 35 of the 64 code points at tt fell back to gmin stepping at about 226 iterations. code_sweep now allows 300 (itl1). The direct solve still fails at 15 codes, which then fall back to gmin stepping.
+signoff runs ngspice with ngbehavior=hsa, which the kit's models need. In that mode a .dc solves a whole operating point at every point, from the devices' initial junction voltages, where plain ngspice starts from the last point. In scratch decks, not kept, a 10-point sweep of a twelve-stage chain of level-1 inverters at mid-supply took 148 iterations at every point in hsa, 1,480 in all, and 321 in all without it. The channel's operating point takes 101 Newton iterations sinking and 75 sourcing from a fresh start, just over ngspice's limit of 100, so code_sweep allows 300 (itl1). The direct solve still fails at 12 of the 64 points at tt, which then fall back to gmin stepping.
 
-Our target of 30 iterations a code point is out of reach in hsa, because every code point costs a whole operating point. The channel's bias network alone, cut out into a scratch deck, takes 34. Without hsa a point whose code does not change takes about 26 iterations, yet a code step still fell back to gmin stepping at most points (6,768 iterations for the 32 sink codes), so the channel's response to a bit flip is a second cause. The row study:sweep_iterations in signoff/pending holds this open.
+Leaving hsa would not shorten code_sweep. We ran the code_sweep deck of b6d82ef at tt outside signoff, on the schematic and with signoff's start-up file, once as signoff runs it and once with ngbehavior=kicad, one thread each, in scratch folders that were not kept. The second row holds the code at 15 through the same 64 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - hsa
+     - kicad
+   * - codes 0 to 31, both directions
+     - 13,014 iterations, 12 points in gmin stepping
+     - 15,154 iterations, 11 points in gmin stepping
+   * - code 15 held
+     - 26,243 iterations, 31 points in gmin stepping
+     - 1,895 iterations, none in gmin stepping
+
+Outside hsa a point whose code does not change costs about 30 iterations, yet the whole sweep costs more than in hsa, because a code step falls back to gmin stepping in either mode. The channel's response to a bit flip sets the count. We therefore take code_sweep's 64 operating points as given and make each iteration cheaper, since the plan budgets seconds a run on the extracted channel (architecture, Extraction and simulation cost).
 
 The table gives each bench at tt, one ngspice thread a run, with up to seven other simulations on the 8-core machine. "This deck" is code_sweep with itl1 = 300, as at d262ab4 and 43ad4a1, and ``make bench-cost`` made the extracted runs. The first five rows ran at d262ab4, before the blocks. The last two ran at 43ad4a1, on the schematic of the six blocks and with all six blocks extracted by ``signoff run signoff/primitives.toml`` at that commit. The extracted code_sweep shared the machine with a whole channel run, and the schematic's runs had it to themselves. The decks of e07a2c7 ran with one added line that writes the iterations. The array's taps are those of e07a2c7 (16,046 VSS resistors) or of 1424d57 (1,837), doc/primitives.rst.
 
