@@ -14,7 +14,7 @@ all: $(GDS)
 # faults never run pip.
 
 $(INSTALLED): pyproject.toml
-	$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || \
+	$(PYTHON) -c "import klayout.db, pytest, xdist" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
 	@mkdir -p $(@D)
 	@touch $@
@@ -104,8 +104,11 @@ cascode-shorts: all
 
 test: all unit check-sizing check-placement bench-router signoff pending
 
+# One pytest-xdist worker a core that this process may use, each with its own scratch folder
+JOBS ?= $(shell nproc)
+
 unit: $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 signoff: all
 	signoff run signoff/primitives.toml

@@ -498,7 +498,7 @@ def check_study(out, jobs, repository=REPOSITORY):
 
 def main(argv=None, repository=REPOSITORY):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--jobs", type=int, default=min(os.cpu_count() or 1, 4))
+    parser.add_argument("--jobs", type=int, default=min(len(os.sched_getaffinity(0)), 4))
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--check", action="store_true")
     args = parser.parse_args(argv)

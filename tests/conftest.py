@@ -1,3 +1,5 @@
+import fcntl
+import subprocess
 import sys
 from pathlib import Path
 
@@ -29,3 +31,17 @@ def written_cell(tmp_path_factory):
         return built[name]
 
     return write
+
+
+@pytest.fixture(scope="session")
+def built_repository(tmp_path_factory):
+    """The repository with make all run, once for all pytest-xdist workers."""
+    # Lock outside the worker's own folder, so that two workers never write the same GDS at once.
+    lock = tmp_path_factory.getbasetemp().parent / "make_all.lock"
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        result = subprocess.run(["make", f"PYTHON={sys.executable}", "all"], cwd=REPOSITORY, capture_output=True,
+                                text=True)
+    if result.returncode != 0:
+        pytest.fail(f"make all exited with {result.returncode}:\n{result.stderr[-2000:]}")
+    return REPOSITORY

@@ -25,11 +25,8 @@ class RunError(AssertionError):
 
 
 @pytest.fixture(scope="module")
-def built(repository):
-    result = subprocess.run(["make", f"PYTHON={sys.executable}", "all"], cwd=repository, capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"make all exited with {result.returncode}:\n{result.stderr[-2000:]}")
-    return repository
+def built(built_repository):
+    return built_repository
 
 
 def schematic_copy(folder, edit=None):

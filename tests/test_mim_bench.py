@@ -1,7 +1,5 @@
 import re
 import shutil
-import subprocess
-import sys
 import tomllib
 
 import pytest
@@ -350,13 +348,9 @@ def run_bench(netlist, folder, bench=None):
 
 
 @pytest.fixture(scope="module")
-def schematic(repository):
+def schematic(built_repository):
     """build/spice/mim_array6.spice, brought up to date by make all."""
-    result = subprocess.run(["make", f"PYTHON={sys.executable}", "all"], cwd=repository,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"make all exited with {result.returncode}:\n{result.stderr[-2000:]}")
-    path = repository / "build" / "spice" / "mim_array6.spice"
+    path = built_repository / "build" / "spice" / "mim_array6.spice"
     if not path.is_file():
         pytest.fail(f"make all left no {path}")
     return path

@@ -2,7 +2,6 @@ import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -141,11 +140,7 @@ def judged_figures():
 
 
 @pytest.fixture(scope="module")
-def renamed_copy(tmp_path_factory):
-    result = subprocess.run(["make", f"PYTHON={sys.executable}", "all"], cwd=REPOSITORY, capture_output=True,
-                            text=True)
-    if result.returncode != 0:
-        pytest.fail(f"make all exited with {result.returncode}:\n{result.stderr[-2000:]}")
+def renamed_copy(built_repository, tmp_path_factory):
     original = renamed.inlined(renamed.SCHEMATIC)
     text, count = renamed.renamed_devices(original)
     kit_devices = [line for line in original.splitlines()
@@ -175,11 +170,16 @@ def run_bench(bench, netlist, folder):
     return figures, problems
 
 
-def test_every_judged_bench_runs_on_the_renamed_copy(renamed_copy, tmp_path):
-    benches = judged_figures()
-    assert sorted(benches) == sorted(renamed.bench_rows(CONFIG))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(benches, pool.map(lambda bench: run_bench(bench, renamed_copy, tmp_path / bench), benches)))
-    for bench, (figures, problems) in runs.items():
-        assert problems == [], f"{bench} on the renamed copy: {problems}"
-        assert set(benches[bench]) <= figures, f"{bench} printed no {sorted(set(benches[bench]) - figures)}"
+# One case a bench, so that pytest-xdist spreads the seven runs over the cores
+JUDGED = judged_figures()
+
+
+def test_every_judged_bench_has_a_case():
+    assert sorted(JUDGED) == sorted(renamed.bench_rows(CONFIG))
+
+
+@pytest.mark.parametrize("bench", sorted(JUDGED))
+def test_judged_bench_runs_on_the_renamed_copy(bench, renamed_copy, tmp_path):
+    figures, problems = run_bench(bench, renamed_copy, tmp_path / bench)
+    assert problems == [], f"{bench} on the renamed copy: {problems}"
+    assert set(JUDGED[bench]) <= figures, f"{bench} printed no {sorted(set(JUDGED[bench]) - figures)}"

@@ -11,7 +11,7 @@ make        # installs what is missing, then builds every GDS and netlist into b
 make test   # runs the unit tests, the placement check and the three signoff runs, and prints the pending list
 ```
 
-The package needs Python 3.11 with klayout and pytest from PyPI. The first target that needs them runs `pip install -e ".[test]"` unless both already import. `make test` also needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under `PDK_ROOT`. `.ci/run` checks for those tools and calls `make test`.
+The package needs Python 3.11 with klayout, pytest and pytest-xdist from PyPI. The first target that needs them runs `pip install -e ".[test]"` unless all three already import. `make test` runs the unit tests on one pytest-xdist worker for each core that `nproc` counts, or on `JOBS=N` workers. One of them builds the package's wheel, for which pip fetches setuptools from PyPI. `make test` also needs `signoff`, the machine's sign-off command, with ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under `PDK_ROOT`. `.ci/run` checks for those tools and calls `make test`.
 
 Seven more targets serve the design work.
 
