@@ -24,11 +24,6 @@ class RunError(AssertionError):
     pass
 
 
-@pytest.fixture(scope="module")
-def built(built_repository):
-    return built_repository
-
-
 def schematic_copy(folder, edit=None):
     """The channel's schematic with its includes made absolute, so that a run can start anywhere."""
     text = (REPOSITORY / "spice" / "stim_channel.spice").read_text()
@@ -77,7 +72,7 @@ def defined_twice(text):
     return sorted({name for name in names if names.count(name) > 1})
 
 
-def test_every_subcircuit_of_the_channel_is_defined_once(built):
+def test_every_subcircuit_of_the_channel_is_defined_once(built_repository):
     text = (REPOSITORY / "spice" / "stim_channel.spice").read_text()
     for include in re.findall(r'^\.include "([^"]+)"', text, flags=re.MULTILINE):
         text += "\n" + (REPOSITORY / include).read_text()
@@ -97,7 +92,7 @@ def test_nested_second_definition_is_found():
 
 # SCRIPT AGAINST DECK
 
-def test_script_agrees_with_the_code_sweep_deck(built, tmp_path):
+def test_script_agrees_with_the_code_sweep_deck(built_repository, tmp_path):
     deck = named_values(run_deck("code_sweep", tmp_path).splitlines(), DECK_FIGURES, RunError)
     code, output = run_script(tmp_path, "code_sweep.txt")
     assert code == 0, output
@@ -124,7 +119,7 @@ def rename_shifter_node(text):
     return text[:start] + re.sub(r"\bN\b", "NODE", text[start:end]) + text[end:]
 
 
-def test_powerup_starts_in_the_stimulating_state(built, tmp_path):
+def test_powerup_starts_in_the_stimulating_state(built_repository, tmp_path):
     text = run_deck("powerup", tmp_path)
     assert lost_nodes(text) == []
     assert START_LOST not in text
@@ -133,7 +128,7 @@ def test_powerup_starts_in_the_stimulating_state(built, tmp_path):
     assert figures["loss_active_ua"] < -235.6
 
 
-def test_renamed_ic_node_voids_the_powerup_run(built, tmp_path):
+def test_renamed_ic_node_voids_the_powerup_run(built_repository, tmp_path):
     # Each case reads every node that a .ic names, so a node that is gone fails each case's check.
     text = run_deck("powerup", tmp_path, schematic_edit=rename_shifter_node)
     shifters = ["xdut.xls0.n", "xdut.xls1.n", "xdut.xls2.n", "xdut.xls3.n", "xdut.xls4.n", "xdut.xlsa.n",
@@ -143,7 +138,7 @@ def test_renamed_ic_node_voids_the_powerup_run(built, tmp_path):
     assert "Error: RHS \"abs(v(xdut.xls0.n)[0])\" invalid" in text
 
 
-def test_start_value_that_does_not_hold_voids_the_powerup_run(built, tmp_path):
+def test_start_value_that_does_not_hold_voids_the_powerup_run(built_repository, tmp_path):
     # Start the balance shifter closed. ngspice gives no warning, and only the bench's own check sees it.
     def closed(body):
         old = ".ic v(xdut.xlsb.n)={vdd} v(xdut.xlsb.nb)=0 v(xdut.balh)=0"
