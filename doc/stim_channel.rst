@@ -295,3 +295,32 @@ With the two extracted blocks the taps bring code_sweep from 996 s to 178 s and 
 With the six blocks extracted, code_sweep takes 15 times as long as on the schematic and biphasic 11 times. The extracted blocks differ from the schematic at tt by 0.10 uA in full scale, 0.0004 LSB in DNL, 0.004 LSB in INL and 0.02 percentage points in net charge.
 
 We estimate the channel's spec check from these runs. It runs code_sweep and biphasic 43 times each (three corners and 40 samples) and the other five benches three times each. At the rates of the extracted blocks, code_sweep and biphasic alone need about 650 CPU minutes, against about 47 on the schematic of the blocks. The whole channel brings the parasitics of the shifters, the latch row and the top-level wiring on top, so this is a lower bound. The channel's spec check on its extracted netlist does not fit in CI's 60 minutes with the benches and the blocks as they stand. The blocks' guard rings, contacted every 0.36 um, are where we look first (doc/channel_blocks.rst, Checks).
+
+CI time
+-------
+
+CI must end within 60 minutes on 2 cores, and the plan's step targets sum to 50. We time it as ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, with nothing else on those two cores. At 087c559 it ended with exit 0 after 17.7 minutes. The unit tests run on one pytest-xdist worker a core, and the slowest of them are now whole bench runs on the schematic or its renamed copy (settling on the renamed copy, then code_sweep), which no count can shorten without changing a bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Minutes
+   * - set-up and GDS build
+     - 0.1
+   * - unit tests, 689 on two workers
+     - 3.8
+   * - check-sizing
+     - 1.1
+   * - check-placement and bench-router
+     - under 0.1
+   * - signoff primitives, SIGNOFF PASS
+     - 1.1
+   * - signoff mim_array, SIGNOFF PASS
+     - 0.3
+   * - signoff stim_channel, SIGNOFF OPEN with every miss on the pending list
+     - 11.3
+   * - total
+     - 17.7
+
+The channel's spec check takes two thirds of the run. By the times of its run folders, its 43 code_sweep runs took 7.3 minutes of it and its 43 biphasic runs 2.8. This machine is faster than the one on which the same command took 61.6 minutes at 81c9597. The tree of b6d82ef, which equals that of 81c9597, took 20.2 minutes here with the unit tests in one process (5.3 minutes), in a run that shared the machine with a second CI run on two other cores.
