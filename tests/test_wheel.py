@@ -53,7 +53,7 @@ def test_wheel_holds_every_package_file(wheel):
 
 
 def test_installed_wheel_builds_the_unit_source(wheel, tmp_path):
-    # Check where each module came from, because the editable install's finder supplies a subpackage that
+    # Check where the dac came from, because the editable install's finder supplies a subpackage that
     # the unpacked wheel lacks.
     with zipfile.ZipFile(wheel) as archive:
         archive.extractall(tmp_path / "site")
