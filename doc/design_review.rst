@@ -40,7 +40,7 @@ This table follows each finding against the channel plan to what covers it. F an
      - Without VDDL the cross-coupled shifters resolved by mismatch and drove up to 248 uA.
      - serious
      - Ratioed shifters (R6), and a loaded powerup bench with VDDL loss.
-     - powerup at most 0.0069 uA (run at 43ad4a1).
+     - powerup at most 0.0069 uA from the power-up bench's .ic start (run at 43ad4a1).
    * - F7
      - The dlxtp_1 has no reset, so one channel in four would stimulate at power-up.
      - serious
@@ -115,7 +115,7 @@ This table follows each finding against the channel plan to what covers it. F an
      - Powerup loads ELEC to REF only, so a closed return reads about 0 uA.
      - not graded
      - Each pin loaded alone, and the VDDH current checked.
-     - powerup_supply 0.33 to 0.49 uA (run at 43ad4a1). powerup_pins open.
+     - powerup_supply 0.33 to 0.49 uA from the power-up bench's .ic start (run at 43ad4a1), missed from an unset start (R9). powerup_pins open.
    * - S2
      - No bench sets BALEN or bounds the balance switch.
      - not graded
@@ -251,3 +251,8 @@ This table follows each finding against the channel plan to what covers it. F an
      - serious
      - The latch's missing capacitance (T18).
      - charge_balance_mc on the schematic missed at 89,172% (run at 6b97740), met with the extracted latch row.
+   * - R9
+     - VDDH rising with VDDL at 0 V leaves the BALEN shifter's LSB_N between the rails, and BALH's inverter draws hundreds of microamps from VDDH.
+     - minor
+     - Documented, no circuit change.
+     - powerup_supply, missed from an unset start.

@@ -46,7 +46,7 @@ The mirror-input cascode feeds prim_mirror_p, whose output cascode gate switches
 
 The REF return switches are a PMOS of 60 um and an NMOS of 20 um, both at L = 0.5 um. They are break-before-make by feedback, so that one opens before the other closes whatever the delays of the shifters. The NMOS return's gate rises only once the PMOS return's gate is high, and the PMOS return's gate falls only once the NMOS return's gate is low. Each return's source is a pin of its own, VDDHR and VSSR, with its body on VDDH or VSS. REF's current then stays out of the PMOS mirror's supply strap and the units' ground strap, and a bench can read each switch's current at its pin.
 
-The balance switch is a transmission gate between ELEC and REF, an NMOS of 10 um and a PMOS of 20 um at L = 0.5 um. Its shifter, LSB, is cross-coupled rather than ratioed, because balance is held between pulses, most of an implant's time, and a ratioed load would draw its current all that while. An hd inverter gives BAL's complement, and two pull-downs of 4 um driven at VDDL by BAL and its complement flip a pair of PMOS loads of 0.42 um at L = 1 um, so the stage draws no current in either state. Without VDDL both pull-downs are off and the pair keeps or takes either state, which is safe because the output and return switches stay open without VDDL.
+The balance switch is a transmission gate between ELEC and REF, an NMOS of 10 um and a PMOS of 20 um at L = 0.5 um. Its shifter, LSB, is cross-coupled rather than ratioed, because balance is held between pulses, most of an implant's time, and a ratioed load would draw its current all that while. An hd inverter gives BAL's complement, and two pull-downs of 4 um driven at VDDL by BAL and its complement flip a pair of PMOS loads of 0.42 um at L = 1 um, so the stage draws no current in either state. Without VDDL both pull-downs are off, and the output and return switches stay open. After VDDH rises with VDDL at 0 V, LSB_N can be left between the rails, and BALH's inverter then draws several hundred microamps from VDDH until VDDL returns.
 
 Benches
 -------
@@ -169,7 +169,7 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` on the
      - 0.0069
      - 0.0065
      - 0.0065
-   * - powerup_supply (uA)
+   * - powerup_supply (uA), from the .ic start
      - at most 10
      - 0.43
      - 0.33
@@ -199,6 +199,8 @@ These figures come from a local ``signoff run signoff/stim_channel.toml`` on the
      - 5,616
      - 1,924
      - 4,255
+
+The powerup_supply figures start from the power-up bench's .ic state, which sets the BALEN shifter's LSB_N at VDDH and LSB_NB at 0 V. From an unset start, with VDDH rising while VDDL is at 0 V, the row is missed, as Normal operation describes for the balance switch's shifter.
 
 In the standby row the case with balance held read 0.0016, 0.00088 and 0.036 uA, and the case with balance open 0.0017, 0.00088 and 0.035 uA, at tt, ss_cold and ff_hot.
 
